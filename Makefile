@@ -1,0 +1,36 @@
+# ============================================================================
+# Makefile                        Views, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := primitives zcbc_stage bootstrap_switch
+
+.PHONY: all views lef test pytest signoff clean
+
+all: views
+
+views:
+	$(PYTHON) -m zapsampler.build
+
+# Refresh the committed LEF views from the built ones
+lef: views
+	cp build/lef/*.lef lef/
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs, even after a failure, so that all verdicts print.
+signoff: views
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    $(SIGNOFF) run signoff/$$config.toml || status=1; \
+	    echo "signoff/$$config.toml took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+test: views pytest signoff
+
+clean:
+	rm -rf build

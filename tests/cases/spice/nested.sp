@@ -1,0 +1,4 @@
+.subckt a x
+.subckt b y
+.ends b
+.ends a

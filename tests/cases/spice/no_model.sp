@@ -1,0 +1,3 @@
+.subckt a x
+XM1 w=1u
+.ends a

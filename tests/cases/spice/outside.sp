@@ -1,0 +1,1 @@
+XM1 x x x x sg13_lv_nmos
