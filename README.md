@@ -27,7 +27,7 @@ The configurations are listed in the table.
 
 ## 3. Requirements
 
-The flow needs Python 3.11, KLayout, Magic, netgen, ngspice, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Python packages are given in `pyproject.toml` and are installed by `pip install ".[test]"`. Every package named for the project is served by PyPI. numpy and scipy are left out until the hand model of the stage, the first code that imports them, is written.
+The flow needs Python 3.11, KLayout, Magic, netgen, ngspice, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Python packages are given in `pyproject.toml` and are installed by `.ci/run` into `.venv`, and the package runs from the clone. Every package named for the project is served by PyPI. numpy and scipy are left out until the hand model of the stage, the first code that imports them, is written.
 
 ## 4. Repository
 
