@@ -1,0 +1,305 @@
+.. ===========================================================================
+.. design_review.rst              Review findings and what covers them
+.. ===========================================================================
+
+=============
+Design review
+=============
+
+1. First review of the plan
+===========================
+
+The plan was reviewed once before any design work, by three reviewers who had
+only the specification and the plan. One worked normal operation at the
+typical corner, one the limits and mode changes, one the budgets. The table
+gives each finding with the fix that the plan took and the test or run that
+covers it. Only the primitive library is built so far, so most rows name a
+test that is not written yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 34 27 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - Noise at tt and 85 C with a mirror ratio k of 10. The mirror raises
+       the pair's noise current by k squared but the loop gain only by k, so
+       the excess factor is 10 to 20 and the total 200 to 270 uV against the
+       150 uV limit.
+     - k = 2, pair gm 1.75 mA/V, C1 = C2 = 1.0 pF, excess factor
+       n = 2 gamma (1 + r) k in the budget (107 uV), design target 115 uV.
+     - Not written yet: a hand-model test of the noise budget against k, and
+       the noise row at the seven corners.
+   * - DR-2
+     - high
+     - Thirty mismatch samples at tt without auto-zero. A small detector
+       gives 3.9 to 5.6 mV sigma at VX, so a quarter to a half of the samples
+       fall outside the trim range, and in some the control-block null lies
+       below the trip so the detector never fires.
+     - The control-block pair and the detector are auto-zeroed by input
+       offset storage in PHI1.
+     - Not written yet: the trim bench at 30 samples (code never at an end)
+       and the residue row at 30 samples. The pair_l row of the primitives
+       measures the pair cell's own offset only (section 4).
+   * - DR-3
+     - high
+     - Typical conversion. The output mirror's gate pole and the VX-side
+       mirror's pole are slower than the loop near the trip, so MI still
+       carries 20 to 104 uA there and the output offset is +38 to +50 mV,
+       12 mV of it input dependent.
+     - k = 2, a standing bias in the output mirror, both poles at least three
+       times the loop bandwidth down to the trip current, MI Early voltage
+       4 V or more, both poles in the hand model.
+     - Not written yet: the hand model against the ideal-VCCS bench and the
+       schematic stage, and the residue row. The mirror_l row of the
+       primitives holds a 1:2 PMOS mirror cell to the 4 V Early voltage
+       (section 4); it is not MI as the stage will size it.
+   * - DR-4
+     - high
+     - ss at -40 C. The top-plate NMOS to VCM has 0.6 V of gate drive
+       against a threshold near 0.63 V, so VX keeps 2.7 mV (output) of the
+       previous sample, which a trim search at a repeated input never sees.
+     - Top-plate switch gate bootstrapped to VCM + VDD, and residue points
+       taken in an order that alternates between the ends.
+     - Not written yet: the conversion bench at ss_cold with the alternating
+       order, and the stage's gate_stress row.
+   * - DR-5
+     - high
+     - Near-Nyquist tone. The 36 to 73 uA tracking current flows through the
+       top-plate switch, which must stay near 70 ohm for -60 dBc, and a plain
+       switch that size injects about 35 fC (-70 mV at the output).
+     - Constant-gate-drive bootstrapped top-plate switch with a half-size
+       antiphase dummy. The FFT bench samples into the stage's own sampling
+       network.
+     - Not written yet: the fft bench on the stage's sampling network, and
+       the systematic offset seen by the trim bench.
+   * - DR-6
+     - high
+     - Trim centred on VCM while the overshoot, the top-plate charge and MI's
+       turn-off kick are one-sided. The positive side needs 9.3 mV against
+       6.4 mV, and at ff a fixed-current string shrinks to +/-5.8 mV.
+     - Trim centred on the computed systematic sum, every systematic term in
+       the budget, trim step set by a resistor ratio.
+     - Not written yet: the trim bench at ff and ss, and a hand-model test of
+       the systematic sum.
+   * - DR-7
+     - medium
+     - Mirror fault (MI doubled in W) at tt. The shift is the same at every
+       input, so a trim search on the faulted copy absorbs it.
+     - Trim from a committed calibration table of the clean design, and the
+       hand model predicts the faulted residue.
+     - Not written yet: the fault entry on the seven-corner residue row and
+       a hand-model test of the faulted stage.
+   * - DR-8
+     - medium
+     - Noise row at 85 C. trnoise does not repeat and a 64-sample estimate
+       spreads by 8.9 %, so a true 135 uV fails about 29 % of CI runs.
+     - Design target of 115 uV at every corner.
+     - Not written yet: the noise row, and a test of the estimator's spread
+       on synthetic data.
+   * - DR-9
+     - medium
+     - Noise method. The detector acts through a decision that a static
+       ``.noise`` run never shows, and a 50 ps trnoise step passes only 49 %
+       of kT/C through a 26 ps switch time constant.
+     - A trnoise source at the detector input, every source sized to the
+       integrated full-band ``.noise`` variance.
+     - Not written yet: the noise_sizing row, and a test of the method
+       against kT/C of a plain RC sampler.
+   * - DR-10
+     - medium
+     - Budgets. Mirror lag spreads the overshoot by 2.4 mV between -40 C and
+       85 C, and C1/C2 mismatch at 0.5 pF is 1.05 mV at three sigma.
+     - k = 2, C1 = C2 = 1.0 pF, separate budget lines.
+     - Not written yet: the hand model, and the conversion bench at -40 C
+       and 85 C.
+   * - DR-11
+     - medium
+     - CI time. About 170 transistors give about 2.5 s a conversion, and a
+       mirror fault over seven corners and 30 samples takes CI to 69 to 73
+       minutes on 2 cores.
+     - 2.5 s a conversion in the budget, the mirror fault aimed at a
+       seven-corner project row, and the real cost measured on the first
+       stage layout.
+     - Not written yet: the stage layout's CI wall time. The primitives'
+       whole run takes about 15 s (section 4).
+   * - DR-12
+     - low
+     - The sub-ADC strobe 0.3 ns after the sampling instant takes 11 mV of
+       the 25 mV redundancy at 19.4 MHz, and no bench drives a sine through
+       the stage.
+     - Comparator offset sigma of 4 mV or less.
+     - Not written yet: a near-Nyquist sine bench through the stage
+       (``make dynamic``, outside CI).
+   * - DR-13
+     - low
+     - The long-channel PMOS threshold is 0.31 V to 0.41 V, so the pair's
+       tail keeps only about 0.1 V at ss and -40 C.
+     - Threshold corrected, ss_cold checked first.
+     - Not written yet: a schematic-level ``signoff sim`` at ss_cold.
+   * - DR-14
+     - low
+     - The sampled noise was written kT/Ctot.
+     - Corrected to sqrt(kT Ctot)/(C1 + C2).
+     - Not written yet: a hand-model test of the kT/C sizing.
+
+The faults of the bootstrap capacitor cut to a quarter, of a C2 finger
+removed and of the detector gate opened were worked through in that review and
+held. None of them is planted yet.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised three cases. They
+were checked here by calculation only, because the stage has no schematic
+yet. Each held for the plan. Each stands as a row under ``unbuilt:`` in
+``signoff/pending`` until the stage and its benches are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - Case
+     - Finding
+     - Rule for the stage
+     - State
+   * - 1
+     - The detector ends the transfer at its own trip point, so a trim of the
+       control-block null alone moves the output by
+       (delta/beta)(1 - exp(-td/tau)). At td = 0.2 ns and tau = 0.98 ns that
+       is 0.18 of delta/beta, which gives a 2.3 mV range instead of 12.8 mV.
+     - The trim shifts the detector reference and the control-block reference
+       together, and delta between them stays fixed and small.
+     - Not built yet (``unbuilt:trim_moves_both_references``).
+   * - 2
+     - A calibration table keyed by corner loads a fresh code at each
+       temperature, so the drift of a die calibrated cold and then warmed is
+       never tested, and 0.6 mV of drift breaks the 2 mV limit.
+     - Codes are keyed by process and mismatch seed, found at one temperature
+       and used at every temperature of that process.
+     - Not built yet (``unbuilt:trim_code_per_process``).
+   * - 3
+     - The loop bandwidth G beta / C_out is 3.5 mA/V x 0.465 / 1.6 pF =
+       1,020 Mrad/s (160 MHz). The plan's 160 Mrad/s had the wrong unit, so
+       its three-times rule for the mirror poles was too low by 2 pi.
+     - Both mirror poles at or above 3,060 Mrad/s down to the trip current,
+       the standing bias in the power budget, and MI with its sink changing
+       by less than 1.5 uA over the output range.
+     - Not built yet (``unbuilt:mirror_pole_rule``).
+
+3. Independent review of the changes
+====================================
+
+The three rules above change the plan, so the changed plan was given, with the
+specification and nothing else, to one reviewer who worked concrete cases by
+hand and with short ngspice runs on the kit's models outside the repository
+(the decks were not kept). The device sizes in those runs were the reviewer's
+own, since the plan gives none. The faults found are listed in the table.
+Each is open until the stage is designed, and stands under ``unbuilt:`` in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 30 20
+
+   * - No.
+     - Failing case
+     - Suggested fix
+     - State
+   * - R-1
+     - Headroom. A cascoded MI at 49 uA loses 7.2 uA (ss, -40 C) to 10.6 uA
+       (ff, -40 C) as VOUT goes from 0.3 V to 0.95 V. The stack needs about
+       0.45 V and has 0.25 V, so the 1.5 uA rule cannot be met this way.
+     - Buffer MI's gate so that MI can be one long device, and repeat the
+       sweep as its acceptance test.
+     - Open (``unbuilt:mi_headroom``).
+   * - R-2
+     - With delta fixed at 2 mV at VX the net current at the trip is 6.0 uA
+       at 85 C and 8.5 uA at -40 C. A sink that draws 7 uA more than MI at
+       85 C stops every trip, and the random three-sigma gap between MI and
+       its sink is about 6.6 uA. Auto-zero cannot remove it, because the
+       standing bias is off in PHI1.
+     - Set the sink from MI with a current copier in PHI1 and tighten the
+       bound to 0.5 uA.
+     - Open (``unbuilt:sink_matching``).
+   * - R-3
+     - With MI off after the trip, a 42 uA sink drains VOUT at 26 mV/ns,
+       about 190 mV from the earliest trip to the end of PHI2.
+     - Cut the sink on the same detector edge (10 ps of skew costs 0.26 mV).
+     - Open (``unbuilt:sink_cut_at_trip``).
+   * - R-4
+     - At 21 uA, M32 gives 0.36 mS to 0.43 mS, not 0.46 mS, and the loop
+       reaches 1,370 Mrad/s at ff and -40 C. With a 150 fF gate node the pole
+       ratio is 2.37 to 2.80 instead of 3, and the overshoot term grows to
+       1.4 mV to 2.0 mV against 0.8 mV.
+     - Keep the gate node at 118 fF or less or run M32 at about 30 uA, apply
+       the rule at every corner, and carry the real overshoot into the
+       budget.
+     - Open (``unbuilt:mirror_pole_rule``).
+   * - R-5
+     - Referred to VX the trim shift is (Vtap - VCM) Cs/Cc, and Cpar cancels.
+       Sizing Cs from the changed plan's formula gives a 1.1 mV to 1.3 mV
+       step, which fails the trim_step row.
+     - Size Cs from the corrected relation.
+     - Open (``unbuilt:trim_moves_both_references``).
+   * - R-6
+     - Calibrating at one temperature leaves 0.57 mV under the 2 mV limit for
+       drift, against 0.6 mV to 0.8 mV of drift (overshoot 0.33 mV at ss).
+       Mismatch runs only at tt and 27 C, so drift with mismatch is never
+       run.
+     - A drift line in the offset budget, and the worst seeds rerun at ss and
+       85 C in ``make mc``.
+     - Open (``unbuilt:trim_code_per_process``).
+   * - R-7
+     - At ff and 85 C the transfer term is 82 uV, and M32, MI and the sink
+       add 18 % noise current, for 116 uV in all. The 150 uV limit holds,
+       the 115 uV target does not, and the noise method has no source for
+       the sink.
+     - Give the sink and the standing bias trnoise sources of their own.
+     - Open (``unbuilt:noise_bench``).
+   * - R-8
+     - With the warm-up conversions counted, one CI run is about 110 core
+       minutes, 55 minutes on 2 cores, so a netlist 10 % slower breaks the
+       60-minute limit.
+     - Plan for 4 cores or a lighter trim bench.
+     - Open (``unbuilt:ci_time_budget``).
+
+The reviewer found that these held: phase margin of 56 degrees with both
+poles at three times the loop bandwidth, the latest trip (ss, 85 C) at 7.9 ns
+inside the 10.7 ns window, the PHI2I preset leaving VX between 0.16 V and
+0.48 V, 0.8 % three-sigma mismatch between the two injection paths, the trim
+range, and the worst power of 478 uW with these fixes against 500 uW.
+
+4. Primitive figures that bear on the review
+============================================
+
+The primitives' sign-off run (``signoff run signoff/primitives.toml`` on the
+commit that adds this document, extracted netlists with wire resistance) gives
+the figures in the table. They describe the library cells, not the stage's
+own devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 20 25
+
+   * - Figure
+     - Cell
+     - Value
+     - Limit
+   * - Ratio error with mismatch, three sigma of 30 samples
+     - mirror_l (PMOS 1:2, 4/1 um units)
+     - 2.43 %
+     - within +/-5 %
+   * - Early voltage at VCM, worst corner (ff_cold)
+     - mirror_l
+     - 14.7 V
+     - at least 4 V
+   * - Input offset with mismatch, three sigma of 30 samples
+     - pair_l (PMOS ABBA, 4 units of 5/0.5 um a side)
+     - 3.04 mV
+     - within +/-5 mV
