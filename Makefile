@@ -6,7 +6,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := primitives zcbc_stage bootstrap_switch
 
-.PHONY: all views lef test pytest signoff clean
+# Fault commands that signoff runs in its copies use the same interpreter.
+export PYTHON
+
+.PHONY: all views lef test pytest rings signoff clean
 
 all: views
 
@@ -20,6 +23,9 @@ lef: views
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+rings: views
+	$(PYTHON) -m zapsampler.checks.rings build/gds/*.gds
+
 # Every configuration runs, even after a failure, so that all verdicts print.
 signoff: views
 	@status=0; \
@@ -30,7 +36,7 @@ signoff: views
 	done; \
 	exit $$status
 
-test: views pytest signoff
+test: views pytest rings signoff
 
 clean:
 	rm -rf build

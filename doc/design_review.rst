@@ -116,8 +116,9 @@ test that is not written yet.
      - Budgets. Mirror lag spreads the overshoot by 2.4 mV between -40 C and
        85 C, and C1/C2 mismatch at 0.5 pF is 1.05 mV at three sigma.
      - k = 2, C1 = C2 = 1.0 pF, separate budget lines.
-     - Not written yet: the hand model, and the conversion bench at -40 C
-       and 85 C.
+     - The caparray rows of the primitives measure C1 against C2 of the
+       1.0 pF array (section 4). Not written yet: the hand model, and the
+       conversion bench at -40 C and 85 C.
    * - DR-11
      - medium
      - CI time. About 170 transistors give about 2.5 s a conversion, and a
@@ -303,3 +304,16 @@ own devices.
      - pair_l (PMOS ABBA, 4 units of 5/0.5 um a side)
      - 3.04 mV
      - within +/-5 mV
+   * - C1 over C2 error from the wiring, worst corner
+     - caparray_l (C1 = C2 = 1.0 pF)
+     - 4e-9 %
+     - within +/-0.01 %
+   * - C1 over C2 error with mismatch, three sigma of 30 samples
+     - caparray_l
+     - 0.172 % (0.52 mV at the output)
+     - 0.165 % (the 0.5 mV budget line), a stretch row, missed
+
+The last row bears on DR-10. The kit's mismatch model gives 0.166 % at three
+sigma by hand for 20 units of 50 fF a side, so the 0.5 mV line of the budget
+cannot be met at 1.0 pF. The excess of 0.02 mV is carried into the hand
+model's budget, whose total of 1.43 mV leaves room for it under 2 mV.

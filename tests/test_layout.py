@@ -35,10 +35,12 @@ def marks(path, name):
 
 @pytest.mark.parametrize("name, roles", [("mirror_s", {"REF": 1, "OUT": 1}), ("mirror_m", {"REF": 1, "OUT": 2}),
                                          ("mirror_l", {"REF": 1, "OUT": 2}), ("pair_s", {"A": 2, "B": 2}),
-                                         ("pair_m", {"A": 2, "B": 2}), ("pair_l", {"A": 4, "B": 4})])
+                                         ("pair_m", {"A": 2, "B": 2}), ("pair_l", {"A": 4, "B": 4}),
+                                         ("caparray_s", {"C1": 2, "C2": 2}), ("caparray_l", {"C1": 20, "C2": 20}),
+                                         ("rppd_m", {"R": 1})])
 def test_every_matched_unit_is_marked(built, name, roles):
     found = marks(built / "gds" / f"{name}.gds", name)
-    ring = cells.primitives()[name].unit.ring
+    ring = cells.primitives()[name].ring
     for role, copies in roles.items():
         assert found.count(f"zapsampler matched {name} {role} {ring}") == copies
     assert len(found) == sum(roles.values())

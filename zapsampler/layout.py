@@ -9,7 +9,7 @@ import klayout.db as db
 from . import kit as kits
 
 MARKER_KEY = 1  # GDS PROPATTR of the marker on matched instances
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 

@@ -39,7 +39,7 @@ def number(text):
 
 
 def read(text):
-    """{name: Subcircuit} of every .subckt in the text; X lines only."""
+    """{name: Subcircuit} of every .subckt in the text: X lines, and R and C lines as elements."""
     lines, found, current = [], {}, None
     for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
@@ -67,6 +67,12 @@ def read(text):
             if not plain:
                 raise SpiceError(f"line {number_}: instance {words[0]} has no model")
             current.instances.append(Instance(words[0], plain[:-1], plain[-1], params))
+        elif keyword[0] in "rc":
+            if current is None:
+                raise SpiceError(f"line {number_}: element outside a subcircuit")
+            if len(words) < 4:
+                raise SpiceError(f"line {number_}: element {words[0]} needs two nodes and a value")
+            current.instances.append(Instance(words[0], words[1:3], keyword[0], {"value": words[3]}))
         elif keyword.startswith("."):
             continue
         else:

@@ -43,6 +43,10 @@ class CurrentMirror:
         return self.unit.rail
 
     @property
+    def ring(self):
+        return self.unit.ring
+
+    @property
     def ports(self):
         supply = "GROUND" if self.rail == "VSS" else "POWER"
         return {"IN": ("INOUT", "SIGNAL"), "OUT": ("INOUT", "SIGNAL"), self.rail: ("INOUT", supply)}

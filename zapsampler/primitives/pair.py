@@ -35,6 +35,10 @@ class MatchedPair:
         return self.unit.rail
 
     @property
+    def ring(self):
+        return self.unit.ring
+
+    @property
     def ports(self):
         supply = "GROUND" if self.rail == "VSS" else "POWER"
         signals = {net: ("INOUT", "SIGNAL") for net in ("DA", "DB", "GA", "GB", "S")}
