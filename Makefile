@@ -9,7 +9,7 @@ CONFIGS := primitives zcbc_stage bootstrap_switch
 # Fault commands that signoff runs in its copies use the same interpreter.
 export PYTHON
 
-.PHONY: all views lef test pytest rings signoff clean
+.PHONY: all views lef test pytest rings model signoff clean
 
 all: views
 
@@ -26,6 +26,11 @@ pytest:
 rings: views
 	$(PYTHON) -m zapsampler.checks.rings build/gds/*.gds
 
+# The stage's design table and its behavioural reference bench
+model:
+	$(PYTHON) -m zapsampler.model
+	ngspice -b benches/ideal_vccs.sp
+
 # Every configuration runs, even after a failure, so that all verdicts print.
 signoff: views
 	@status=0; \
@@ -36,7 +41,7 @@ signoff: views
 	done; \
 	exit $$status
 
-test: views pytest rings signoff
+test: views pytest rings model signoff
 
 clean:
 	rm -rf build

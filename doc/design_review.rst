@@ -13,8 +13,8 @@ The plan was reviewed once before any design work, by three reviewers who had
 only the specification and the plan. One worked normal operation at the
 typical corner, one the limits and mode changes, one the budgets. The table
 gives each finding with the fix that the plan took and the test or run that
-covers it. Only the primitive library is built so far, so most rows name a
-test that is not written yet.
+covers it. Only the primitive library and the hand model of the stage are
+built so far, so most rows still name a test that is not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +33,9 @@ test that is not written yet.
        150 uV limit.
      - k = 2, pair gm 1.75 mA/V, C1 = C2 = 1.0 pF, excess factor
        n = 2 gamma (1 + r) k in the budget (107 uV), design target 115 uV.
-     - Not written yet: a hand-model test of the noise budget against k, and
-       the noise row at the seven corners.
+     - ``tests/test_model.py`` (k = 10 exceeds 150 uV at tt and 85 C, the
+       plan's k = 2 stays under 115 uV). Not written yet: the noise row at the
+       seven corners.
    * - DR-2
      - high
      - Thirty mismatch samples at tt without auto-zero. A small detector
@@ -55,10 +56,13 @@ test that is not written yet.
      - k = 2, a standing bias in the output mirror, both poles at least three
        times the loop bandwidth down to the trip current, MI Early voltage
        4 V or more, both poles in the hand model.
-     - Not written yet: the hand model against the ideal-VCCS bench and the
-       schematic stage, and the residue row. The mirror_l row of the
-       primitives holds a 1:2 PMOS mirror cell to the 4 V Early voltage
-       (section 4); it is not MI as the stage will size it.
+     - The hand model carries both poles and gives the current at the trip
+       and the overshoot against the residue (``doc/zcbc_stage.rst``); it is
+       held against the ideal-VCCS bench in ``tests/test_ideal_bench.py``.
+       Not written yet: the comparison with the schematic stage, and the
+       residue row. The mirror_l row of the primitives holds a 1:2 PMOS
+       mirror cell to the 4 V Early voltage (section 4); it is not MI as the
+       stage will size it.
    * - DR-4
      - high
      - ss at -40 C. The top-plate NMOS to VCM has 0.6 V of gate drive
@@ -85,23 +89,24 @@ test that is not written yet.
        6.4 mV, and at ff a fixed-current string shrinks to +/-5.8 mV.
      - Trim centred on the computed systematic sum, every systematic term in
        the budget, trim step set by a resistor ratio.
-     - Not written yet: the trim bench at ff and ss, and a hand-model test of
-       the systematic sum.
+     - ``tests/test_model.py`` holds the systematic sum and the trim's
+       centre. Not written yet: the trim bench at ff and ss.
    * - DR-7
      - medium
      - Mirror fault (MI doubled in W) at tt. The shift is the same at every
        input, so a trim search on the faulted copy absorbs it.
      - Trim from a committed calibration table of the clean design, and the
        hand model predicts the faulted residue.
-     - Not written yet: the fault entry on the seven-corner residue row and
-       a hand-model test of the faulted stage.
+     - ``tests/test_model.py`` works the faulted stage with the clean trim:
+       the offset moves by 5.4 mV to 10.8 mV, so the row will catch it. Not
+       written yet: the fault entry on the seven-corner residue row.
    * - DR-8
      - medium
      - Noise row at 85 C. trnoise does not repeat and a 64-sample estimate
        spreads by 8.9 %, so a true 135 uV fails about 29 % of CI runs.
      - Design target of 115 uV at every corner.
-     - Not written yet: the noise row, and a test of the estimator's spread
-       on synthetic data.
+     - ``tests/test_model.py`` holds the estimator's 8.9 % spread on
+       synthetic data. Not written yet: the noise row.
    * - DR-9
      - medium
      - Noise method. The detector acts through a decision that a static
@@ -117,8 +122,9 @@ test that is not written yet.
        85 C, and C1/C2 mismatch at 0.5 pF is 1.05 mV at three sigma.
      - k = 2, C1 = C2 = 1.0 pF, separate budget lines.
      - The caparray rows of the primitives measure C1 against C2 of the
-       1.0 pF array (section 4). Not written yet: the hand model, and the
-       conversion bench at -40 C and 85 C.
+       1.0 pF array (section 4), and the hand model carries the mismatch and
+       the overshoot at every corner. Not written yet: the conversion bench at
+       -40 C and 85 C.
    * - DR-11
      - medium
      - CI time. About 170 transistors give about 2.5 s a conversion, and a
@@ -147,7 +153,8 @@ test that is not written yet.
      - low
      - The sampled noise was written kT/Ctot.
      - Corrected to sqrt(kT Ctot)/(C1 + C2).
-     - Not written yet: a hand-model test of the kT/C sizing.
+     - ``tests/test_model.py`` (sampled noise and capacitor sizing worked by
+       hand).
 
 The faults of the bootstrap capacitor cut to a quarter, of a C2 finger
 removed and of the detector gate opened were worked through in that review and
@@ -157,8 +164,11 @@ held. None of them is planted yet.
 ============================
 
 A second reading of the plan and the specification raised three cases. They
-were checked here by calculation only, because the stage has no schematic
-yet. Each held for the plan. Each stands as a row under ``unbuilt:`` in
+were checked here by calculation and with the hand model, because the stage
+has no schematic yet. Each held for the plan. In the hand model the plan's
+trim reaches a half-range of 0.89 mV against 2.72 mV needed (case 1), and the
+output mirror's pole lies 1.64 times above the loop bandwidth at the trip
+current, against 3 (case 3), as ``doc/zcbc_stage.rst`` gives. Each stands as a row under ``unbuilt:`` in
 ``signoff/pending`` until the stage and its benches are built.
 
 .. list-table::

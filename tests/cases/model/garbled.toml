@@ -1,0 +1,2 @@
+[capacitors
+c1_pf = 1.0
