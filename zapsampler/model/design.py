@@ -141,14 +141,17 @@ def load_limits(path=LIMITS):
     return {row["name"]: (row.get("min"), row.get("max")) for row in table.get("spec", []) if not row.get("stretch")}
 
 
+def _kit_model(kit, name, what):
+    path = (kit or kits.default()).models / name
+    try:
+        return path, path.read_text()
+    except OSError as problem:
+        raise ModelError(f"cannot read the kit's {what}: {problem}") from None
+
+
 def kit_capacitor_corners(kit=None):
     """{'typ': 1.0, 'bcs': 0.9, 'wcs': 1.1}: the MIM area term of each corner, over typical."""
-    kit = kit or kits.default()
-    path = kit.models / "cornerCAP.lib"
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise ModelError(f"cannot read the kit's capacitor corners: {problem}") from None
+    path, text = _kit_model(kit, "cornerCAP.lib", "capacitor corners")
     found = {}
     for name in ("typ", "bcs", "wcs"):
         match = re.search(rf"^\.LIB cap_{name}\s*$.*?^\.param cap_carea\s*=\s*(?:([0-9.]+)\*)?([0-9.eE+-]+)",
@@ -162,12 +165,7 @@ def kit_capacitor_corners(kit=None):
 
 def kit_capacitor_mismatch(kit=None):
     """Relative sigma of one cap_cmim times the square root of its area in um2."""
-    kit = kit or kits.default()
-    path = kit.models / "capacitors_mod_mismatch.lib"
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise ModelError(f"cannot read the kit's capacitor mismatch: {problem}") from None
+    path, text = _kit_model(kit, "capacitors_mod_mismatch.lib", "capacitor mismatch")
     match = re.search(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)", text)
     if not match:
         raise ModelError(f"the kit's {path} gives no cap_cmim area mismatch")

@@ -72,7 +72,7 @@ class LeafShape:
 
 
 def draw_row(canvas, unit, slots, leaf_path, rail, cell_name, with_ring=True):
-    """Place the slots left to right, wire them on Metal2 tracks and ring them. Returns {net: pin box}."""
+    """Place the slots left to right, wire them on Metal2 tracks and ring them. Returns {net: (metal, pin box)}."""
     kit = canvas.kit
     shape = LeafShape.read(leaf_path, unit.leaf.key, kit)
     leaf = canvas.leaf(leaf_path, unit.leaf.key)
@@ -109,7 +109,8 @@ def draw_row(canvas, unit, slots, leaf_path, rail, cell_name, with_ring=True):
         bar = db.Box(middle - half, contact_y0 - enclosure, middle + half, pad_top + enclosure)
         canvas.box("GatPoly", bar.left, bar.bottom, bar.right, bar.top)
         for gate in shape.gates:
-            canvas.box("GatPoly", x + gate.left, gate.top, x + gate.right, bar.bottom)
+            if gate.top < bar.bottom:
+                canvas.box("GatPoly", x + gate.left, gate.top, x + gate.right, bar.bottom)
         contacts = db.Box(bar.left, contact_y0, bar.right, pad_top)
         canvas.cuts("Cont", contacts, contact, contact_space, enclosure, 0)
         end = kit.rule("M1_c1")
