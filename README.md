@@ -27,7 +27,13 @@ The configurations are listed in the table.
 
 ## 3. Requirements
 
-The flow needs Python 3.11, KLayout, Magic, netgen, ngspice, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Python packages are given in `pyproject.toml` and are installed by `.ci/run` into `.venv`, and the package runs from the clone. Every package named for the project is served by PyPI. The hand model imports numpy. scipy is left out, because no code imports it yet.
+The flow needs Python 3.11, KLayout, Magic, netgen, ngspice, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Python packages are named in `pyproject.toml`, and the package runs from the clone. `.ci/run` makes `.venv` with them. By hand, a set-up that serves both commands and the fault commands that `signoff` runs in its copies is:
+
+    python3.11 -m venv .venv
+    .venv/bin/pip install numpy klayout jinja2 pytest gdstk
+    . .venv/bin/activate
+
+Every package named for the project is served by PyPI. The hand model imports numpy. scipy is left out, because no code imports it yet.
 
 ## 4. Repository
 
