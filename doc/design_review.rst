@@ -289,8 +289,8 @@ range, and the worst power of 478 uW with these fixes against 500 uW.
 4. Primitive figures that bear on the review
 ============================================
 
-The primitives' sign-off run (``signoff run signoff/primitives.toml`` on the
-commit that adds this document, extracted netlists with wire resistance) gives
+The primitives' sign-off run (``signoff run signoff/primitives.toml`` at commit
+9627d8d, extracted netlists with wire resistance) gives
 the figures in the table. They describe the library cells, not the stage's
 own devices.
 

@@ -106,7 +106,7 @@ name, before any PCell runs.
 
 Fifteen cells are signed off in ``signoff/primitives.toml``. The table lists
 them with the area that sign-off measured (``signoff run
-signoff/primitives.toml`` on the commit that adds this document).
+signoff/primitives.toml`` at commit 9627d8d).
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ The rows without mismatch hold each cell to the asymmetry of its own layout,
 which with wire resistance is under 0.02 % and 0.02 mV. The smaller cells
 are not held to a mismatch bound. Their spread is given in the table, from
 ``signoff sim signoff/primitives.toml mirror --samples 30`` and the same for
-``pair``, at tt on the same commit.
+``pair``, at tt at commit 9627d8d.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,7 @@ more of the top-plate bars. The array was redrawn as 4 rows of 10.
 
 The extracted capacitance of each array is held within 10 % of the hand value,
 units times the kit's 1.5 fF/um2 area term plus its 0.04 fF/um perimeter term,
-in ``tests/test_extracted.py``. On the same commit the three arrays extract
+in ``tests/test_extracted.py``. At commit 9627d8d the three arrays extract
 at 101.19 fF, 405.87 fF and 1013.7 fF a capacitor against 99.99 fF, 399.94 fF
 and 999.86 fF by hand, about 1.3 % of wiring, and the ``caparray`` bench reads
 the same values from a second simulation.
@@ -313,5 +313,5 @@ diffusion (active in pSD for ``ptap``, active in the n-well outside pSD for
 ``ntap``) is covered by Metal1 and contacted, and merges into one loop. Each
 offender is printed with its cell, role and place, and the check exits
 non-zero. A missing file, a GDS that cannot be read and a marker that does
-not follow the form also fail. ``make test`` runs it on every built GDS. On
-the same commit it checks 87 marked devices in the 15 cells and passes.
+not follow the form also fail. ``make test`` runs it on every built GDS. At
+commit 9627d8d it checks 87 marked devices in the 15 cells and passes.

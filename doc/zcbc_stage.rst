@@ -127,8 +127,7 @@ within one process, since the trim is set once at power-up.
 4. Design table
 ===============
 
-The table was printed by ``python -m zapsampler.model`` on the commit that
-adds this document, for the design the plan proposes
+The table was printed by ``python -m zapsampler.model`` at commit 9627d8d, for the design the plan proposes
 (``zapsampler/model/design.toml``: C1 = C2 = 1.0 pF, k = 2, tail 160 uA at
 gm/Id 22, delta 2 mV, no standing bias, and the trim moving the control-block
 null only).
@@ -217,8 +216,8 @@ review, case 1). The residue budget closes only because that step is small.
 ===========
 
 The same model was run with the fixes of the second review, by
-``--set trim.mechanism=both`` and ``--set loop.standing_ua=42`` on the same
-commit. The verdicts that change are given in the table.
+``--set trim.mechanism=both`` and ``--set loop.standing_ua=42`` at commit
+9627d8d. The verdicts that change are given in the table.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +267,7 @@ while it is on, and an ideal cut-off td after VX rises through VCM, as in the
 reference paper's behavioural check. It runs 13 inputs over the full range
 with ``ngspice -b benches/ideal_vccs.sp``. ``tests/test_ideal_bench.py``
 compares its figures with the closed form of the model, each within 2 % and
-with the same sign. The table gives both from the run on the same commit.
+with the same sign. The table gives both from the runs at commit 9627d8d.
 
 .. list-table::
    :header-rows: 1
