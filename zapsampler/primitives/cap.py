@@ -11,7 +11,7 @@ from .. import kit as kits
 from ..layout import marker
 from ..leaves import Leaf, read as read_leaf
 from ..spice import number
-from .checks import count, fail, nm, on_grid, spice_length, within
+from .checks import count, fail, length, nm, on_grid, spice_length, within
 from .ring import GuardRing
 
 PLATE_GAP_NM = 580        # Metal5 plate to plate between units
@@ -38,8 +38,7 @@ class CapCmim:
         kit = kits.default()
         for name in ("w", "l"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                fail(name, f"{value!r} is not a length in um")
+            length(name, value)
             on_grid(name, value)
             within(name, value, kit.length("cmim_minLW"), kit.length("cmim_maxLW"))
         area, least, most = self.w * self.l, float(kit.rules["Mim_f"]), float(kit.rules["Mim_g"])

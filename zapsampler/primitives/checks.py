@@ -13,6 +13,11 @@ def nm(value):
     return round(value * 1000)
 
 
+def length(parameter, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        fail(parameter, f"{value!r} is not a length in um")
+
+
 def on_grid(parameter, value, grid_nm=GRID_NM):
     if abs(value * 1000 - nm(value)) > 1e-6 or nm(value) % grid_nm:
         fail(parameter, f"{value:g} um is off the {grid_nm} nm grid")

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..layout import snap
-from .checks import fail, nm, on_grid, within
+from .checks import fail, length, nm, on_grid, within
 
 KINDS = {"ptap": "VSS", "ntap": "VDD"}
 RING_WIDTH_NM = 360  # one contact row with 100 nm of active and metal round it
@@ -30,8 +30,7 @@ class GuardRing:
             fail("kind", f"{self.kind!r} is not one of {', '.join(KINDS)}")
         for name in ("width", "height"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                fail(name, f"{value!r} is not a length in um")
+            length(name, value)
             within(name, value, MIN_SIDE_UM, MAX_SIDE_UM)
             on_grid(name, value)
         if self.content is not None:

@@ -10,7 +10,7 @@ import klayout.db as db
 from .. import kit as kits
 from ..layout import marker
 from ..leaves import Leaf, read as read_leaf
-from .checks import count, fail, nm, on_grid, spice_length, within
+from .checks import count, fail, length, nm, on_grid, spice_length, within
 from .ring import GuardRing
 
 MAX_SEGMENTS = 32
@@ -34,8 +34,7 @@ class Rppd:
         kit = kits.default()
         for name in ("w", "l", "bend_space", "segment_pitch"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                fail(name, f"{value!r} is not a length in um")
+            length(name, value)
             on_grid(name, value)
         within("w", self.w, kit.length("rppd_minW"), kit.length("rppd_maxW"))
         within("l", self.l, kit.length("rppd_minL"), kit.length("rppd_maxL"))
