@@ -27,11 +27,7 @@ The configurations are listed in the table.
 
 ## 3. Requirements
 
-The flow needs Python 3.11, KLayout, Magic, netgen, ngspice, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Python packages are named in `pyproject.toml`, and the package runs from the clone. `.ci/run` makes `.venv` with them. By hand, a set-up that serves both commands and the fault commands that `signoff` runs in its copies is:
-
-    python3.11 -m venv .venv
-    .venv/bin/pip install numpy klayout jinja2 pytest gdstk
-    . .venv/bin/activate
+The flow needs Python 3.11, KLayout, Magic, netgen, ngspice, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Python packages are named in `pyproject.toml`. On first use, `make` and `make test` create `.venv` with `python3.11 -m venv`, install those packages into it from PyPI, and run every Python step with `.venv/bin/python`; the environment is made again when `pyproject.toml` changes. The package itself runs from the clone and is not installed. The Makefile exports the interpreter's absolute path as `PYTHON`, so the fault commands that `signoff` runs in its copies of the project use the same environment. `PYTHON=... make test` runs with another interpreter that already has the packages.
 
 Every package named for the project is served by PyPI. The hand model imports numpy. scipy is left out, because no code imports it yet.
 
