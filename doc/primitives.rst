@@ -296,12 +296,42 @@ from its wiring. The middle row of an odd row count is its own mirror image,
 so its two ends lie on the same capacitor, and that capacitor's plates see
 more of the top-plate bars. The array was redrawn as 4 rows of 10.
 
-The extracted capacitance of each array is held within 10 % of the hand value,
-units times the kit's 1.5 fF/um2 area term plus its 0.04 fF/um perimeter term,
-in ``tests/test_extracted.py``. At commit 9627d8d the three arrays extract
-at 101.19 fF, 405.87 fF and 1013.7 fF a capacitor against 99.99 fF, 399.94 fF
-and 999.86 fF by hand, about 1.3 % of wiring, and the ``caparray`` bench reads
-the same values from a second simulation.
+The capacitance of each extracted array is held within 10 % of the hand value
+in ``tests/test_extracted.py``. The hand value is the unit count times the
+area term (1.5 fF/um2) and the perimeter term (0.04 fF/um) of the PCells'
+technology table, 49.99 fF for the 5.72 um unit. The measured value comes from
+an AC run of the extracted netlist with the kit's cap_cmim model at cap_typ.
+One bottom plate is driven with 1 V at 1 MHz, the other plate and VSS are
+grounded, and the capacitance is read from the current into TOP as
+C = Im(I) / (2 pi f V). That current carries the extracted wiring capacitance
+between TOP and the plate as well as the MIM, which puts the measured value
+above the hand value. The table gives the figures of ``python -m pytest -q -s
+tests/test_extracted.py`` at commit XXXXXXX, which are the same for B1 and B2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Cell
+     - AC run
+     - Hand value
+     - Difference
+   * - caparray_s
+     - 101.19 fF
+     - 99.99 fF
+     - +1.21 %
+   * - caparray_m
+     - 405.87 fF
+     - 399.94 fF
+     - +1.48 %
+   * - caparray_l
+     - 1013.73 fF
+     - 999.86 fF
+     - +1.39 %
+
+The perimeter term is under 2 % of a unit, so an error in it cannot show in
+this comparison. The same file therefore holds the unit capacitance to the
+value worked by hand from the two terms.
 
 5. Ring rule check
 ==================
