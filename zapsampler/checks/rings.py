@@ -14,7 +14,11 @@ from ..layout import MARKER_KEY
 
 MARKER_WORDS = ("zapsampler", "matched")
 KINDS = ("ptap", "ntap")
-LAYERS = ("Activ", "pSD", "NWell", "Metal1", "Cont")
+LAYERS = ("Activ.drawing", "GatPoly.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "Metal1.drawing",
+          "Cont.drawing")
+GDS_HEADER = b"\x00\x06\x00\x02"  # record length 6, HEADER, two-byte integer
+LEF_WORDS = ("VERSION", "NAMESCASESENSITIVE", "BUSBITCHARS", "DIVIDERCHAR", "UNITS", "MACRO", "DESIGN")
+CIF_WORDS = ("DS", "L", "9")
 
 
 class RingError(RuntimeError):
@@ -46,13 +50,52 @@ class Device:
 
 def layers(kit=None):
     kit = kit or kits.default()
-    return {name: kit.layer(f"{name}.drawing") for name in LAYERS}
+    return {name: kit.layer(name) for name in LAYERS}
+
+
+def content(head):
+    """What a file that is not a GDSII stream holds, from its first bytes."""
+    if not head:
+        return "nothing, the file is empty"
+    if head.startswith(b"\x1f\x8b"):
+        return "gzip-compressed data"
+    if head.startswith(b"%SEMI-OASIS"):
+        return "an OASIS stream"
+    if any(byte < 0x20 and byte not in b"\t\n\r" for byte in head):
+        return f"binary data beginning {head[:8].hex(' ')}"
+    lines = [line.strip() for line in head.decode("utf-8", "replace").splitlines()]
+    lines = [line for line in lines if line and not line.startswith("#")]
+    if not lines:
+        return "text with no statement"
+    first = lines[0]
+    word = first.split()[0]
+    if word == "HEADER":
+        form = "GDSII text"
+    elif word in LEF_WORDS:
+        form = "LEF or DEF text"
+    elif first.startswith("(") or word in CIF_WORDS:
+        form = "CIF text"
+    else:
+        form = "text"
+    return f"{form} beginning {first[:60]!r}"
 
 
 def read(path):
     path = Path(path)
     if not path.is_file():
         raise RingError(f"no such file {path}")
+
+    # KLayout also reads CIF and OASIS under any name, and LEF by its name. CIF and
+    # LEF drop the markers and would pass with nothing checked, so only GDSII is read.
+    try:
+        with path.open("rb") as stream:
+            head = stream.read(256)
+    except OSError as problem:
+        raise RingError(f"cannot read {path}: {problem}") from None
+    if not head.startswith(GDS_HEADER):
+        raise RingError(f"cannot read {path} as GDS: it holds {content(head)}, "
+                        f"and a GDSII stream begins with a HEADER record")
+
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -102,10 +145,13 @@ def ring_holes(layout, top, numbers):
             return db.Region()
         return db.Region(top.begin_shapes_rec(index))
 
-    # tap diffusion of each kind
-    active, implant, well = drawn("Activ"), drawn("pSD"), drawn("NWell")
-    metal, contacts = drawn("Metal1"), drawn("Cont")
-    taps = {"ptap": active & implant, "ntap": (active & well) - implant}
+    # Tap diffusion of each kind, derived as the kit's LVS does. Poly over
+    # active is a gate, not a tap.
+    active = drawn("Activ.drawing") - drawn("GatPoly.drawing")
+    well = drawn("NWell.drawing")
+    implant, block = drawn("pSD.drawing"), drawn("nSD.block")
+    metal, contacts = drawn("Metal1.drawing"), drawn("Cont.drawing")
+    taps = {"ptap": (active & implant) - well, "ntap": (active & well) - implant - block}
     holes = {}
     for kind, tap in taps.items():
         # Corners that only touch do not close a ring.

@@ -2,7 +2,9 @@
 # cases.py                        Ring check inputs, drawn into a folder
 # ============================================================================
 
+import gzip
 import random
+import shutil
 from pathlib import Path
 
 import gdstk
@@ -114,6 +116,57 @@ def straddling(folder, leaf_paths):
     return canvas.write(Path(folder) / f"{name}.gds")
 
 
+def covered_side(folder, leaf_paths, kind, layer, reach, lower_half=False):
+    """A marked unit in a ring of the kind with a neighbour's layer box over its right side.
+
+    reach is how far the box enters the side from the ring's outer edge, in nm. RING_WIDTH_NM
+    covers the side's full width and a negative reach leaves a gap. With lower_half the box
+    stops at the middle of the side, as the corner of a neighbour's well would.
+    """
+    name = "covered_side"
+    canvas = Canvas(name)
+    device = NMOS if kind == "ptap" else PMOS
+    _unit(canvas, leaf_paths, device, db.Point(0, 0), marker(name, "A", kind))
+    hole = _ring(canvas, kind, db.Point(0, 0))
+    outer = hole.enlarged(RING_WIDTH_NM, RING_WIDTH_NM)
+    top = 0 if lower_half else outer.top + 2000
+    canvas.box(layer, outer.right - reach, outer.bottom - 2000, outer.right + 4000, top)
+    label = f"{kind}_{layer.replace('.', '_')}_{reach}{'_lower' if lower_half else ''}"
+    return canvas.write(Path(folder) / f"{name}_{label}.gds")
+
+
+def bared_side(folder, leaf_paths, reach):
+    """A marked unit in an ntap ring whose own well is cut back reach nm into the right side."""
+    name = "bared_side"
+    canvas = Canvas(name)
+    _unit(canvas, leaf_paths, PMOS, db.Point(0, 0), marker(name, "A", "ntap"))
+    hole = _ring(canvas, "ntap", db.Point(0, 0))
+    outer = hole.enlarged(RING_WIDTH_NM, RING_WIDTH_NM)
+    cut = db.Region(db.Box(outer.right - reach, outer.bottom - 2000, outer.right + 4000, outer.top + 2000))
+    shapes = canvas.top.shapes(canvas.layer("NWell"))
+    well = db.Region(shapes)
+    shapes.clear()
+    shapes.insert(well - cut)
+    return canvas.write(Path(folder) / f"{name}_{reach}.gds")
+
+
+def other_format(folder, leaf_paths, form, suffix):
+    """The ringed pair_s written as LEF, CIF, OASIS, GDSII text or gzip, under the suffix given."""
+    built = pair(folder, leaf_paths)
+    path = Path(folder) / f"pair_s_{form.lower()}{suffix}"
+    if form == "LEF":
+        shutil.copyfile(Path(folder) / "lef" / "pair_s.lef", path)
+    elif form == "gzip":
+        path.write_bytes(gzip.compress(built.read_bytes(), mtime=0))
+    else:
+        layout = db.Layout()
+        layout.read(str(built))
+        options = db.SaveLayoutOptions()
+        options.format = form
+        layout.write(str(path), options)
+    return path
+
+
 def bad_marker(folder, leaf_paths, text):
     """A unit inside a closed ptap ring, carrying the marker text given."""
     name = "bad_marker"
@@ -140,6 +193,13 @@ def garbled(folder):
     path = Path(folder) / "garbled.gds"
     path.write_bytes(bytes(random.Random(13).getrandbits(8) for _ in range(4096)))
     return path
+
+
+def garbled_after_header(folder):
+    """A genuine HEADER record followed by the garbled bytes."""
+    path = garbled(folder)
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + path.read_bytes())
+    return path.rename(path.with_name("garbled_after_header.gds"))
 
 
 def truncated(folder):
