@@ -341,8 +341,8 @@ at any depth and fails each one whose bounding box does not lie inside the
 hole of a closed guard ring of its kind. A ring counts where its tap
 diffusion is covered by Metal1 and contacted, and merges into one loop. Tap
 diffusion is derived as in the tap derivations of the kit's LVS deck: active
-in pSD and outside every n-well for ``ptap``, and active in the n-well outside
-pSD and nSD.block for ``ntap``. The part of a p-tap ring under a neighbour's
+not under poly, in pSD and outside every n-well for ``ptap``, and active not
+under poly, in the n-well and outside pSD and nSD.block for ``ntap``. The part of a p-tap ring under a neighbour's
 n-well is therefore not a tap, and the ring counts only if the rest still
 closes. Widths and spacings of what remains are left to DRC. Each offender is
 printed with its cell, role and place, and the check exits non-zero.
@@ -353,4 +353,6 @@ nothing checked. A file that does not begin with a GDSII HEADER record (CIF,
 LEF, OASIS, GDSII text or a compressed stream) fails with a message naming
 what it holds. A missing file, a GDS that cannot be read and a marker that
 does not follow the form also fail. ``make test`` runs it on every built GDS.
-At commit 9627d8d it checks 87 marked devices in the 15 cells and passes.
+At commit b7f0535 (``make rings``) it checks 87 marked devices in the 15 cells
+and passes. The kit's LVS also takes diode and ntap1 markers, PWell.block and
+digisub gaps out of the taps, which this check does not.
