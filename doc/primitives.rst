@@ -180,7 +180,7 @@ signoff/primitives.toml`` at commit 9627d8d).
 4. Characterisation
 ===================
 
-Three benches run on the extracted netlists, with wire resistance, at the
+Four benches run on the extracted netlists, with wire resistance, at the
 seven corners of the stage's specification. The ``mirror`` bench feeds the
 reference current into IN and reads the output current twice, once with OUT
 held at the voltage of IN (ratio error) and once with OUT stepped by 0.1 V
@@ -188,7 +188,9 @@ about VCM (Early voltage). The ``pair`` bench sweeps the gate difference with
 a fixed tail current and the drains held, and reads the difference at which
 the drain currents are equal. The ``caparray`` bench holds TOP at AC ground
 and drives B1, then B2, at 1 MHz, and reads each capacitance from the current.
-The table gives the figures of the same run.
+The ``rppd`` bench holds B and VSS at ground, drives A to 0.1 V and reads the
+resistance from the current (section 4.1). The table gives the figures of the
+first three benches, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +304,106 @@ in ``tests/test_extracted.py``. At commit 9627d8d the three arrays extract
 at 101.19 fF, 405.87 fF and 1013.7 fF a capacitor against 99.99 fF, 399.94 fF
 and 999.86 fF by hand, about 1.3 % of wiring, and the ``caparray`` bench reads
 the same values from a second simulation.
+
+4.1 Resistors
+-------------
+
+The hand value of an rppd cell is its segments in series, each with the body
+and both ends of the kit's rppd subcircuit at zero bias::
+
+    R = rsh Leff / (w + 0.012 um) (1 + dT tc1 + dT^2 tc2) + 2 (35 ohm um / w) (1 + dT tc1rc)
+
+Here Leff = (b + 1) l + b (2 (w + 0.006 um) / 1.85 + ps) for b bends at a
+bend space ps, and dT is the temperature above 27 C. The sheet resistance rsh
+is 260, 234 and 286 ohm/sq at the res settings typ, bcs and wcs, and tc1 =
+170 ppm/K, tc2 = 0.4 ppm/K2 and tc1rc = -950 ppm/K. The post script of the
+bench (``python -m zapsampler.measure.rppd``) reads every one of these from
+the kit's resistor corner library and rppd subcircuit at run time, for the
+res setting and temperature of each corner, and fails when a value is missing
+or the subcircuit's form differs from the one above. A bent cell is extracted
+with the PCell's own l, b and ps, so its hand value uses the kit's Leff. On
+the cell's own schematic, ngspice meets the hand value within 0.01 % at three
+corners (``tests/test_rppd.py``).
+
+The extracted cell differs from the hand value in its ends only. Magic
+extracts the contacts and Metal1 of each end as a wire (15.0 ohm at w =
+0.5 um, 5.0 ohm at 1 um, and 10.7 ohm for each link between segments), and
+the extracted device drops 4.5 ohm um / w of the kit's end term in exchange.
+This is +12 ohm for rppd_s, +1.0 % of its 1156 ohm, and under +0.2 % for the
+larger cells. The wire resistance has no temperature coefficient, which
+brings rppd_s to +1.2 % at ff_hot. The rows hold every cell within +/-2 %,
+which leaves 0.8 % above this term. A hand value taken at another res
+setting than the one simulated fails by a wide margin. Worked out from the
+bench output of the run named below at all seven corners, the figure nearest
+the window would be -7.1 % (rppd_s at tt_hot against the wcs sheet
+resistance). A factor of 2 moves the figure by
+100 % or -50 %.
+
+The table gives the measured resistance against the hand value at each
+corner (``signoff run signoff/primitives.toml`` at commit 632bd0c). Every row
+is met at every corner, at worst by +1.23 % (rppd_s), +0.20 % (rppd_m) and
++0.17 % (rppd_l), each at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - rppd_s (ohm)
+     - Hand (ohm)
+     - rppd_m (ohm)
+     - Hand (ohm)
+     - rppd_l (ohm)
+     - Hand (ohm)
+   * - tt
+     - 1167.6
+     - 1155.6
+     - 4396.9
+     - 4390.7
+     - 8507.6
+     - 8495.6
+   * - tt_cold
+     - 1165.7
+     - 1154.8
+     - 4373.0
+     - 4369.1
+     - 8435.2
+     - 8424.3
+   * - tt_hot
+     - 1172.3
+     - 1159.3
+     - 4429.5
+     - 4421.3
+     - 8594.5
+     - 8581.5
+   * - ff_cold
+     - 1065.1
+     - 1054.2
+     - 3965.8
+     - 3961.9
+     - 7607.6
+     - 7596.8
+   * - ff_hot
+     - 1069.6
+     - 1056.6
+     - 4013.8
+     - 4005.6
+     - 7749.6
+     - 7736.6
+   * - ss_cold
+     - 1266.2
+     - 1255.4
+     - 4780.1
+     - 4776.2
+     - 9262.7
+     - 9251.9
+   * - ss_hot
+     - 1275.0
+     - 1262.0
+     - 4845.2
+     - 4837.0
+     - 9439.4
+     - 9426.4
 
 5. Ring rule check
 ==================

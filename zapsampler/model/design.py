@@ -2,6 +2,7 @@
 # design.py                       Design point, corners and limits for the model
 # ============================================================================
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -170,3 +171,161 @@ def kit_capacitor_mismatch(kit=None):
     if not match:
         raise ModelError(f"the kit's {path} gives no cap_cmim area mismatch")
     return float(match[1])
+
+
+# ----------------------------------------------------------------------------
+# rppd resistor of the kit
+# ----------------------------------------------------------------------------
+
+RESISTOR_SETTINGS = ("typ", "bcs", "wcs")
+
+# The hand value of an rppd follows the kit's subcircuit in these forms only.
+RPPD_FORMS = {
+    "leff": "(b+1)*l+(2/kappa*weff+ps)*b",
+    "rz": "rzspec/w-(postsim>0)*rqrc/w",
+}
+RPPD_INSTANCE = {"l": "leff", "w": "weff"}
+RPPD_CARD = {"rsh": "rsh_rppd", "rc": "rz"}
+
+# r3_cmc terms that the hand value leaves out, so the kit must leave them at zero.
+RPPD_UNUSED = ("xl", "xlw", "nwxw", "wexw", "fdxwinf", "rcw", "tc1w", "tc2w", "tc1l", "tc2l", "tc1wl", "tc2wl")
+
+
+@dataclass(frozen=True)
+class RppdModel:
+    """The kit's rppd at one res setting, lengths in um."""
+
+    sheet: float
+    width_offset: float
+    model_width_offset: float
+    kappa: float
+    end: float
+    tc1: float
+    tc2: float
+    end_tc1: float
+    end_tc2: float
+    tnom: float
+
+    def resistance(self, w, l, bends=0, bend_space=0.18, temp=27.0):
+        """One device at zero bias in ohm, as the kit's subcircuit gives it before extraction."""
+        width = w + self.width_offset
+        length = (bends + 1) * l + (2 / self.kappa * width + bend_space) * bends
+        rise = temp - self.tnom
+        body = self.sheet * length / (width + self.model_width_offset) * (1 + rise * (self.tc1 + rise * self.tc2))
+        ends = 2 * self.end / w * (1 + rise * (self.end_tc1 + rise * self.end_tc2))
+        return body + ends
+
+
+def _spice_lines(text):
+    """Logical lines, continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _assignments(line):
+    return {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+
+
+def _plain(path, table, name, what):
+    try:
+        text = table[name]
+    except KeyError:
+        raise ModelError(f"the kit's {path} gives no {name} for {what}") from None
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ModelError(f"the kit's {path} gives {name} = {text} for {what}, not a number")
+    return value
+
+
+def kit_rppd(setting, kit=None):
+    """The kit's rppd at res setting 'typ', 'bcs' or 'wcs'."""
+    if setting not in RESISTOR_SETTINGS:
+        raise ModelError(f"res setting {setting!r} is not one of {', '.join(RESISTOR_SETTINGS)}")
+    corner_path, corner_text = _kit_model(kit, "cornerRES.lib", "resistor corners")
+    section = re.search(rf"^\.LIB\s+res_{setting}\s*$(.*?)^\.ENDL\s+res_{setting}\s*$", corner_text, re.M | re.S | re.I)
+    if not section:
+        raise ModelError(f"the kit's {corner_path} has no section res_{setting}")
+    sheet = None
+    included = None
+    for line in _spice_lines(section[1]):
+        words = line.split()
+        if words[0].lower() == ".param":
+            found = _assignments(line)
+            if "rsh_rppd" in found:
+                sheet = _plain(corner_path, found, "rsh_rppd", f"res_{setting}")
+        elif words[0].lower() == ".include" and len(words) == 2:
+            included = words[1].strip("'\"")
+    if sheet is None:
+        raise ModelError(f"the kit's {corner_path} gives no rsh_rppd in res_{setting}")
+    if included is None:
+        raise ModelError(f"the kit's {corner_path} includes no model file in res_{setting}")
+
+    # subcircuit, its instance and its model card
+    path, text = _kit_model(kit, included, "resistor models")
+    body = re.search(r"^\.subckt\s+rppd\s.*?^\.ends\s+rppd\b", text, re.M | re.S | re.I)
+    if not body:
+        raise ModelError(f"the kit's {path} has no rppd subcircuit")
+    params, instance, card, card_name = {}, None, {}, None
+    for line in _spice_lines(body[0]):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".param":
+            params.update(_assignments(line))
+        elif head == ".model":
+            if len(words) < 3 or words[2].lower() != "r3_cmc":
+                raise ModelError(f"the kit's {path} gives rppd a model card that is not r3_cmc: {line[:60]}")
+            card_name = words[1].lower()
+            card = _assignments(line)
+        elif head.startswith("n") and instance is None:
+            instance = line
+    if instance is None or card_name is None:
+        raise ModelError(f"the kit's {path} has no r3_cmc device and model card in its rppd subcircuit")
+    terms = _assignments(instance)
+    names = [word for word in instance.split()[1:] if "=" not in word]
+    if not names or names[-1].lower() != card_name:
+        raise ModelError(f"the kit's {path} rppd device does not use its model card {card_name}")
+
+    # forms that the hand value follows
+    for name, form in RPPD_FORMS.items():
+        if params.get(name, "").replace(" ", "") != form:
+            raise ModelError(f"the kit's {path} gives rppd {name} = {params.get(name)}, not {form}")
+    for name, expected in RPPD_INSTANCE.items():
+        if terms.get(name, "").lower() != expected:
+            raise ModelError(f"the kit's {path} rppd device has {name} = {terms.get(name)}, not {expected}")
+    for name, expected in RPPD_CARD.items():
+        if card.get(name, "").lower() != expected:
+            raise ModelError(f"the kit's {path} rppd model card has {name} = {card.get(name)}, not {expected}")
+    for name in RPPD_UNUSED:
+        if name in card and _plain(path, card, name, "the rppd model card") != 0:
+            raise ModelError(f"the kit's {path} rppd model card sets {name}, which the hand value leaves out")
+    offset = re.fullmatch(r"w\+([0-9.]+(?:e[+-]?[0-9]+)?)", params.get("weff", "").replace(" ", ""), re.I)
+    if not offset:
+        raise ModelError(f"the kit's {path} gives rppd weff = {params.get('weff')}, not w plus an offset")
+
+    # tc2rc and tnom may be left at their r3_cmc defaults
+    card.setdefault("tc2rc", "0")
+    card.setdefault("tnom", "27")
+    what = "the rppd model card"
+    return RppdModel(
+        sheet=sheet,
+        width_offset=float(offset[1]) * 1e6,
+        model_width_offset=_plain(path, card, "xw", what),
+        kappa=_plain(path, params, "kappa", "the rppd subcircuit"),
+        end=_plain(path, params, "rzspec", "the rppd subcircuit") * 1e6,
+        tc1=_plain(path, card, "tc1", what),
+        tc2=_plain(path, card, "tc2", what),
+        end_tc1=_plain(path, card, "tc1rc", what),
+        end_tc2=_plain(path, card, "tc2rc", what),
+        tnom=_plain(path, card, "tnom", what),
+    )
