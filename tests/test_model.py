@@ -2,6 +2,9 @@
 # test_model.py                   Hand model of the stage
 # ============================================================================
 
+import contextlib
+import dataclasses
+import io
 import math
 import tomllib
 from pathlib import Path
@@ -14,6 +17,36 @@ from zapsampler.model import __main__ as table
 from zapsampler.model import budget, design, physics
 
 CASES = Path(__file__).parent / "cases" / "model"
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# hand point at ss and 85 C with the wcs capacitors: C1 1.32 pF, C2 1.1 pF, Cp 0.2 pF, load 0.99 pF,
+# wiring 0.1 pF, gm/Id 20 at 27 C with 50 uA a side, k = 3, 30 uA standing in MI and in the sink at 5 V
+FACTORS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+SS_HOT = design.Corner("ss_hot", "ss", 85.0, "wcs")
+UT_HOT = BOLTZMANN * 358.15 / CHARGE
+BETA_HOT = 1.1 / (1.32 + 1.1 + 0.2)
+C_OUT_HOT = (0.99 + 1.1 * (1.32 + 0.2) / 2.62 + 0.1) * 1e-12
+G_HOT = 20 * 300.15 / 358.15 * 50e-6 * 3
+TAU_HOT = C_OUT_HOT / (G_HOT * BETA_HOT + (30e-6 + 30e-6) / 5.0)
+DELAY_HOT = 0.3e-9 * (358.15 / 300.15) ** 1.5
+
+
+@pytest.fixture(scope="module")
+def hand_point():
+    return design.load_design(CASES / "hand_point.toml")
+
+
+def near(expected, rel=1e-6):
+    """pytest.approx without its 1e-12 absolute floor, which would pass any capacitance or time."""
+    return pytest.approx(expected, rel=rel, abs=0.0)
+
+
+def corner_figures(name, process="tt", **values):
+    fields = {field.name: 0.0 for field in dataclasses.fields(budget.CornerFigures)}
+    fields.update(corner=design.Corner(name, process, 27.0, "typ"), tripped=True)
+    fields.update(values)
+    return budget.CornerFigures(**fields)
 
 
 # ----------------------------------------------------------------------------
@@ -21,48 +54,76 @@ CASES = Path(__file__).parent / "cases" / "model"
 # ----------------------------------------------------------------------------
 
 def test_sampling_network():
-    assert physics.feedback_factor(1.0, 1.0, 0.15) == pytest.approx(1 / 2.15)
-    # 1.0 + 1.0 x 1.15 / 2.15 + 0.05
-    assert physics.output_capacitance(1.0, 1.0, 0.15, 1.0, 0.05) == pytest.approx(1.58488, rel=1e-5)
+    assert physics.feedback_factor(1.2, 1.0, 0.2) == near(1.0 / 2.4)
+    # 0.9 + 1.0 x 1.4 / 2.4 + 0.1
+    assert physics.output_capacitance(1.2, 1.0, 0.2, 0.9, 0.1) == near(1.58333, rel=1e-5)
     # 1.6 pF / (3.5 mA/V x 0.465)
-    assert physics.loop_time_constant(3.5e-3, 0.465, 1.6e-12) == pytest.approx(0.9831e-9, rel=1e-3)
+    assert physics.loop_time_constant(3.5e-3, 0.465, 1.6e-12) == near(0.9831e-9, rel=1e-3)
+    # 1.6 pF / (1.6275 mS + 20 uS)
+    assert physics.loop_time_constant(3.5e-3, 0.465, 1.6e-12, 20e-6) == near(0.97117e-9, rel=1e-4)
+
+
+def test_residues_of_the_model_inputs():
+    # 2 Vin - D 0.6 V, D = 1 above 0.15 V and -1 below -0.15 V
+    hand = [0.0, 0.0, 0.1, -0.1, 0.2, -0.2, 0.28, -0.28, -0.28, 0.28, -0.2, 0.2, 0.0]
+    assert budget.residues() == pytest.approx(hand, abs=1e-12)
 
 
 def test_residue_and_decision():
     assert list(physics.decision(np.array([-0.1501, -0.15, 0.15, 0.1501]), 0.6)) == [-1, 0, 0, 1]
-    assert physics.ideal_residue(0.2, 1, 0.6) == pytest.approx(-0.2)
+    assert physics.ideal_residue(0.2, 1, 0.6) == near(-0.2)
+    # (1 + 1.5) x 0.2 V - 1.5 x 0.6 V
+    assert physics.ideal_residue(0.2, 1, 0.6, c1=1.2, c2=0.8) == near(-0.4)
     # 0.2 V plus 2.15 x 0.465 mV
-    assert physics.residue_from_vx(0.000465, 0.1, 0, 0.6, 1.0, 1.0, 0.15) == pytest.approx(0.2010, abs=1e-5)
+    assert physics.residue_from_vx(0.000465, 0.1, 0, 0.6, 1.0, 1.0, 0.15) == near(0.2 + 2.15 * 0.000465, rel=1e-9)
+    # (2.0 x 0.2 V - 1.2 x 0.6 V + 2.2 x 1 mV) / 0.8
+    assert physics.residue_from_vx(0.001, 0.2, 1, 0.6, 1.2, 0.8, 0.2) == near(-0.3178 / 0.8, rel=1e-9)
 
 
 def test_gain_relation_of_a_constant_current_stage():
-    assert physics.overshoot(2e-3 / 1e-9, 0.2e-9) == pytest.approx(0.4e-3)
+    assert physics.overshoot(2e-3 / 1e-9, 0.2e-9) == near(0.4e-3)
     # 10 mV + 0.5 V x (1 - 10 mV / 4 V)
-    assert physics.constant_current_output(0.5, 0.010, 4.0) == pytest.approx(0.50875)
-    assert physics.constant_current_gain(0.010, 4.0) == pytest.approx(1.995)
+    assert physics.constant_current_output(0.5, 0.010, 4.0) == near(0.50875)
+    assert physics.constant_current_gain(0.010, 4.0) == near(1.995)
 
 
 def test_linear_transfer_by_hand():
     # tau = 1.5 pF / (3 mA/V x 0.5) = 1 ns; the output settles at null / beta = 4 mV
     found = physics.linear_transfer(0.0, 0.002, 0.0, 3e-3, 0.5, 1.5e-12, 0.2e-9, -0.6)
-    assert found.trip_time == pytest.approx(1e-9 * math.log(0.604 / 0.004), rel=1e-6)
-    assert found.error == pytest.approx(0.004 * (1 - math.exp(-0.2)), rel=1e-6)
-    assert found.overshoot == pytest.approx(found.error)
+    assert found.trip_time == near(1e-9 * math.log(0.604 / 0.004), rel=1e-6)
+    assert found.error == near(0.004 * (1 - math.exp(-0.2)), rel=1e-6)
+    assert found.overshoot == near(found.error)
 
 
-def test_linear_transfer_refuses_a_null_below_the_trip():
+def test_linear_transfer_with_output_conductance_by_hand():
+    # tau = 2 pF / (1.5 mS + 0.5 mS) = 1 ns; the output settles at (6 uA + 100 uA) / 2 mS, the trip is at 2 mV
+    found = physics.linear_transfer(0.0, 0.002, 0.001, 3e-3, 0.5, 2e-12, 0.5e-9, -0.6, 0.5e-3, 0.2)
+    equilibrium = (3e-3 * 0.002 + 0.5e-3 * 0.2) / 2e-3
+    assert found.trip_time == near(1e-9 * math.log((equilibrium + 0.6) / (equilibrium - 0.002)), rel=1e-9)
+    assert found.overshoot == near((equilibrium - 0.002) * (1 - math.exp(-0.5)), rel=1e-9)
+    assert found.error == near(found.overshoot + 0.002, rel=1e-9)
+
+
+def test_linear_transfer_refuses_a_trip_it_never_reaches():
     with pytest.raises(ValueError, match="never reaches the trip"):
         physics.linear_transfer(0.0, -0.001, 0.0, 3e-3, 0.5, 1.5e-12, 0.2e-9, -0.6)
+    with pytest.raises(ValueError, match="never reaches the trip"):
+        physics.linear_transfer(-0.7, 0.002, 0.0, 3e-3, 0.5, 1.5e-12, 0.2e-9, -0.6)
 
+
+# ----------------------------------------------------------------------------
+# Stepped transfer
+# ----------------------------------------------------------------------------
 
 def test_stepped_transfer_meets_the_closed_form():
-    loop = physics.Loop(3e-3, 0.5, 1.5e-12, 0.002, 0.0, 0.2e-9, output_conductance=5e-6)
+    loop = physics.Loop(3e-3, 0.5, 1.5e-12, 0.003, 0.001, 0.2e-9, output_conductance=5e-6)
     ideal = np.array([-0.3, 0.0, 0.3])
     runs = physics.step_transfer(loop, ideal)
     for index, value in enumerate(ideal):
-        hand = physics.linear_transfer(value, 0.002, 0.0, 3e-3, 0.5, 1.5e-12, 0.2e-9, -0.6, 5e-6)
-        assert runs.error[index] == pytest.approx(hand.error, rel=5e-3)
-        assert runs.trip_time[index] == pytest.approx(hand.trip_time, rel=5e-3)
+        hand = physics.linear_transfer(value, 0.003, 0.001, 3e-3, 0.5, 1.5e-12, 0.2e-9, -0.6, 5e-6)
+        assert runs.error[index] == near(hand.error, rel=2e-3)
+        assert runs.overshoot[index] == near(hand.overshoot, rel=2e-3)
+        assert runs.trip_time[index] == near(hand.trip_time, rel=2e-3)
 
 
 def test_slewing_by_hand():
@@ -73,7 +134,51 @@ def test_slewing_by_hand():
     slewing = (switch - start) / (0.5 * 320e-6 / 1.5e-12)
     tau = 1.5e-12 / (3.5e-3 * 0.5)
     hand = slewing + tau * math.log((0.002 - switch) / 0.002)
-    assert physics.step_transfer(loop, np.array([0.0])).trip_time[0] == pytest.approx(hand, rel=5e-3)
+    assert physics.step_transfer(loop, np.array([0.0])).trip_time[0] == near(hand, rel=2e-3)
+
+
+@pytest.mark.parametrize("gate", [0.0, 1e-20])
+def test_crossing_is_placed_between_steps(gate):
+    # a 213.3 V/us ramp through the trip, 30 ps steps; the cut-off of the second comes after the 3 ns window.
+    # A mirror gate of 0.01 aF follows its input within the first step, as no gate at all does.
+    loop = physics.Loop(3.5e-3, 0.5, 1.5e-12, 0.2, 0.0, 0.2e-9, slew_current=320e-6, window=3e-9, mirror_gate=gate)
+    runs = physics.step_transfer(loop, np.array([-0.3, 0.0]), steps=100)
+    ramp = 320e-6 / 1.5e-12
+    assert runs.trip_time == near([0.3 / ramp, 0.6 / ramp], rel=1e-9)
+    assert runs.trip_current == near([320e-6, 320e-6], rel=1e-9)
+    assert runs.overshoot[0] == near(ramp * 0.2e-9, rel=1e-9)
+    assert runs.error[0] == near(ramp * 0.2e-9, rel=1e-9)
+    assert list(runs.tripped) == [True, False]
+    assert runs.error[1] == near(ramp * 3e-9 - 0.6, rel=1e-9)
+
+
+def test_an_output_past_the_trip_trips_at_once():
+    # VX starts at 50 mV above the trip
+    loop = physics.Loop(3e-3, 0.5, 1.5e-12, 0.002, 0.0, 0.2e-9)
+    runs = physics.step_transfer(loop, np.array([-0.7]), steps=100)
+    assert runs.trip_time[0] == 0.0
+    assert runs.tripped[0]
+
+
+def test_vx_side_pole_delays_the_ramp_by_its_time_constant():
+    # slewing from the start, so the ramp lags by 1 / p = 0.5 ns; exp(-p t) at the trip is below 0.2 %
+    loop = physics.Loop(3.5e-3, 0.5, 1.5e-12, 0.2, 0.0, 0.2e-9, slew_current=320e-6, vx_pole=2e9)
+    hand = 0.6 * 1.5e-12 / 320e-6 + 1 / 2e9
+    assert physics.step_transfer(loop, np.array([0.0])).trip_time[0] == near(hand, rel=2e-3)
+
+
+@pytest.mark.parametrize("bias", [0.0, 1e-6])
+def test_slow_mirror_lags_by_its_start_current(bias):
+    # M32 grows from its bias (1 nA without one) to T = bias + 160 uA at a rate of its current over n UT Cg,
+    # which delays a ramp of k (T - bias) / C by n UT Cg ln(T / start) / (T - bias)
+    loop = physics.Loop(3.5e-3, 0.5, 1.5e-12, 0.2, 0.0, 0.2e-9, slew_current=320e-6, mirror_gate=1.5e-12,
+                        mirror_ratio=2.0, diode_bias=bias, sink=2 * bias)
+    start = max(bias, 1e-9)
+    top = bias + 160e-6
+    hand = 0.6 * 1.5e-12 / 320e-6 + 1.3 * 0.0259 * 1.5e-12 * math.log(top / start) / (top - bias)
+    runs = physics.step_transfer(loop, np.array([0.0]))
+    assert runs.trip_time[0] == near(hand, rel=3e-3)
+    assert runs.trip_current[0] == near(320e-6, rel=1e-3)
 
 
 def test_a_slow_mirror_raises_the_current_at_the_trip():
@@ -81,27 +186,63 @@ def test_a_slow_mirror_raises_the_current_at_the_trip():
     slow = physics.Loop(3.5e-3, 0.465, 1.6e-12, 0.002, 0.0, 0.2e-9, slew_current=320e-6, mirror_gate=150e-15)
     quick = physics.step_transfer(fast, np.array([0.0]))
     lagging = physics.step_transfer(slow, np.array([0.0]))
-    assert quick.trip_current[0] == pytest.approx(3.5e-3 * 0.002, rel=0.02)
+    assert quick.trip_current[0] == near(3.5e-3 * 0.002, rel=0.02)
     assert lagging.trip_current[0] > 2 * quick.trip_current[0]
     assert lagging.overshoot[0] > quick.overshoot[0]
 
 
+def test_output_mirror_pole_by_hand():
+    loop = physics.Loop(3e-3, 0.5, 1.5e-12, 0.002, 0.0, 0.2e-9, mirror_gate=150e-15, mirror_ratio=2.0,
+                        diode_bias=1e-6, thermal_voltage=0.025, slope_factor=1.4)
+    # M32 at 1 uA + 20 uA / 2, and at its bias alone for a negative current
+    found = physics.output_mirror_pole(loop, np.array([20e-6, -5e-6]))
+    assert found == near([11e-6 / (1.4 * 0.025) / 150e-15, 1e-6 / (1.4 * 0.025) / 150e-15], rel=1e-9)
+    unbiased = dataclasses.replace(loop, diode_bias=0.0)
+    assert physics.output_mirror_pole(unbiased, np.array([-5e-6]))[0] == near(1e-9 / (1.4 * 0.025) / 150e-15)
+    assert math.isinf(physics.output_mirror_pole(dataclasses.replace(loop, mirror_gate=0.0), np.array([20e-6]))[0])
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
 def test_noise_by_hand():
     # sqrt(k x 358.15 K x 2.15 pF) / 2 pF
-    assert physics.sampled_noise(1e-12, 1e-12, 0.15e-12, 85.0) == pytest.approx(51.55e-6, rel=1e-3)
-    assert physics.excess_factor(0.67, 0.35, 2) == pytest.approx(3.618)
+    assert physics.sampled_noise(1e-12, 1e-12, 0.15e-12, 85.0) == near(51.55e-6, rel=1e-3)
+    assert physics.thermal_voltage(85.0) == near(30.863e-3, rel=1e-4)
+    assert physics.excess_factor(0.67, 0.35, 2) == near(3.618)
     # sqrt(3.6 kT / (0.465 x 1.6 pF)) / 2 at 27 C
-    assert physics.transfer_noise(3.6, 0.465, 1.6e-12, 27.0) == pytest.approx(70.78e-6, rel=1e-3)
-    assert physics.detector_noise(46.5e-6, 0.465) == pytest.approx(50.0e-6)
-    assert physics.rss(3.0, 4.0) == pytest.approx(5.0)
+    assert physics.transfer_noise(3.6, 0.465, 1.6e-12, 27.0) == near(70.78e-6, rel=1e-3)
+    assert physics.detector_noise(46.5e-6, 0.465) == near(50.0e-6)
+    assert physics.rss(3.0, 4.0) == near(5.0)
 
 
 def test_capacitor_for_noise():
     found = physics.capacitor_for_noise(54e-6, 0.15e-12, 85.0)
-    assert physics.sampled_noise(found, found, 0.15e-12, 85.0) == pytest.approx(54e-6, rel=1e-3)
-    with pytest.raises(ValueError, match="no capacitance"):
-        physics.capacitor_for_noise(1e-12, 0.15e-12, 85.0)
+    assert physics.sampled_noise(found, found, 0.15e-12, 85.0) == near(54e-6, rel=1e-3)
 
+    # C1 is searched from 1 fF to 1 nF: a target met at 1.5 fF, and targets either side of the noise at 1 nF
+    kt = BOLTZMANN * 358.15
+    assert physics.capacitor_for_noise(math.sqrt(kt * 3e-15) / 3e-15, 0.0, 85.0) == near(1.5e-15, rel=1e-6)
+    assert physics.capacitor_for_noise(1.01 * math.sqrt(kt * 2e-9) / 2e-9, 0.0, 85.0) < 1e-9
+    with pytest.raises(ValueError, match="no capacitance"):
+        physics.capacitor_for_noise(0.99 * math.sqrt(kt * 2e-9) / 2e-9, 0.0, 85.0)
+
+
+def test_noise_estimator_spread_on_synthetic_data():
+    # 64 conversions give about 8.9 % of spread in the estimated rms
+    assert physics.estimate_spread(64) == near(0.0891, rel=1e-3)
+    assert physics.estimate_spread(2) == near(1 / math.sqrt(2), rel=1e-9)
+    draws = np.random.default_rng(20261220).normal(0.0, 1.0, size=(4000, 64))
+    estimates = draws.std(axis=1, ddof=1)
+    assert estimates.std() / estimates.mean() == near(physics.estimate_spread(64), rel=0.05)
+    with pytest.raises(ValueError):
+        physics.estimate_spread(1)
+
+
+# ----------------------------------------------------------------------------
+# Picking
+# ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("pick, expected", [(physics.worst, ("b", 2.0)), (physics.least, ("a", 1.0))])
 def test_picks_in_both_orders(pick, expected):
@@ -112,18 +253,198 @@ def test_picks_in_both_orders(pick, expected):
 
 
 def test_drift_takes_the_largest_change_in_either_order():
-    def item(process, offset):
-        return budget.CornerFigures(design.Corner(process, process, 27.0, "typ"), *([0.0] * 12), True, offset,
-                                    *([0.0] * 6))
+    first = [corner_figures("tt", "tt", systematic=1e-3), corner_figures("tt_hot", "tt", systematic=3e-3),
+             corner_figures("ss", "ss", systematic=2e-3), corner_figures("ss_hot", "ss", systematic=2.5e-3)]
+    assert budget.drift(first) == near(2e-3)
+    assert budget.drift(list(reversed(first))) == near(2e-3)
 
-    first = [item("tt", 1e-3), item("tt", 3e-3), item("ss", 2e-3), item("ss", 2.5e-3)]
-    assert budget.drift(first) == pytest.approx(2e-3)
-    assert budget.drift(list(reversed(first))) == pytest.approx(2e-3)
 
+# ----------------------------------------------------------------------------
+# One corner of the hand point
+# ----------------------------------------------------------------------------
+
+def test_loop_at_a_corner_by_hand(hand_point):
+    loop = budget.make_loop(hand_point, SS_HOT, FACTORS)
+    assert loop.beta == near(BETA_HOT, rel=1e-9)
+    assert loop.c_out == near(C_OUT_HOT, rel=1e-9)
+    assert loop.transconductance == near(G_HOT, rel=1e-9)
+    assert loop.delay == near(DELAY_HOT, rel=1e-9)
+    assert loop.slew_current == near(3 * 100e-6, rel=1e-9)
+    assert loop.vx_pole == near(60e-6 / (1.4 * UT_HOT) / 80e-15, rel=1e-9)
+    assert (loop.null, loop.trip, loop.preset, loop.window) == near((3e-3, 0.0, -0.6, 10e-9))
+    assert (loop.mirror_gate, loop.mirror_ratio) == near((120e-15, 3.0))
+    assert (loop.thermal_voltage, loop.slope_factor) == near((UT_HOT, 1.4), rel=1e-9)
+    # 30 uA in MI, a third of it in M32, the sink matched to MI; MI and the sink at 5 V each
+    assert (loop.diode_bias, loop.sink) == near((10e-6, 30e-6))
+    assert (loop.output_conductance, loop.balance) == near((60e-6 / 5.0, 0.0))
+
+
+def test_loop_with_mi_doubled_by_hand(hand_point):
+    loop = budget.make_loop(hand_point, SS_HOT, FACTORS, k=6.0)
+    assert loop.transconductance == near(2 * G_HOT, rel=1e-9)
+    assert loop.slew_current == near(6 * 100e-6, rel=1e-9)
+    # the gate node grows as 1 + k; M32 and the sink keep the clean design's bias, MI takes 60 uA
+    assert (loop.mirror_gate, loop.mirror_ratio) == near((120e-15 * 7 / 4, 6.0))
+    assert (loop.diode_bias, loop.sink) == near((10e-6, 30e-6))
+    assert loop.output_conductance == near((60e-6 + 30e-6) / 5.0)
+
+
+def test_trim_step_by_hand(hand_point):
+    found = budget.trim_step_at_output(hand_point, SS_HOT, FACTORS, 0.4e-3)
+    assert found == near(0.4e-3 / BETA_HOT * (1 - math.exp(-DELAY_HOT / TAU_HOT)), rel=1e-9)
+    both = budget.with_changes(hand_point, trim__mechanism="both")
+    assert budget.trim_step_at_output(both, SS_HOT, FACTORS, 0.4e-3) == near(0.4e-3 / BETA_HOT, rel=1e-9)
+
+
+def test_code_step_is_set_at_tt(hand_point):
+    # 0.8 mV times beta at tt, 1.0 / 2.4
+    corners = [SS_HOT, design.Corner("tt", "tt", 27.0, "typ")]
+    for order in (corners, corners[::-1]):
+        assert budget.code_step_at_vx(hand_point, FACTORS, order) == near(0.8e-3 / 2.4, rel=1e-9)
+
+
+def test_systematic_offset_by_hand(hand_point):
+    # 2 mV of overshoot, 0.7 mV and 0.5 mV of switch charge, 0.2 mV of turn-off kick
+    assert budget.systematic_offset(hand_point, 2e-3) == near(3.4e-3, rel=1e-9)
+
+
+def test_power_by_hand(hand_point):
+    # 100 uA of tail, 1.5 pF charged by 0.7 V each 20 ns, 30 uA in MI and 10 uA in M32 half the period,
+    # 120 uW of comparators, clocks, detector and strings
+    found = budget.power(hand_point, 1.5e-12, np.array([-0.2, 0.4]))
+    hand = 100e-6 * 1.2 + 1.5e-12 * 0.7 * 1.2 / 20e-9 + 40e-6 * 1.2 * 10 / 20 + 120e-6
+    assert found == near(hand, rel=1e-9)
+
+
+def _transfers(order, tripped=None):
+    # 13 entries, as many as the model's inputs; the last is the VCM input
+    trip_time = np.linspace(2e-9, 5e-9, 13)[order]
+    trip_current = np.linspace(10e-6, 22e-6, 13)[order]
+    if tripped is None:
+        tripped = np.full(13, True)
+    trip_time[~tripped] = np.nan
+    trip_current[~tripped] = np.nan
+    return physics.Transfers(budget.residues(), tripped, trip_time, trip_current,
+                             np.linspace(1e-3, 2.2e-3, 13)[order], np.linspace(2.0e-3, 2.06e-3, 13)[order])
+
+
+@pytest.mark.parametrize("order, overshoot", [(slice(None), 2.2e-3), (slice(None, None, -1), 1.0e-3)])
+def test_corner_figures_by_hand(hand_point, monkeypatch, order, overshoot):
+    monkeypatch.setattr(physics, "step_transfer", lambda loop, ideal: _transfers(order))
+    found = budget.evaluate(hand_point, SS_HOT, FACTORS, 0.4e-3)
+
+    # loop
+    assert (found.beta, found.c_out, found.transconductance) == near((BETA_HOT, C_OUT_HOT, G_HOT), rel=1e-9)
+    assert found.tau == near(TAU_HOT, rel=1e-9)
+    assert found.bandwidth == near(1 / TAU_HOT, rel=1e-9)
+    assert found.delay == near(DELAY_HOT, rel=1e-9)
+    assert found.vx_pole == near(60e-6 / (1.4 * UT_HOT) / 80e-15, rel=1e-9)
+
+    # transfer
+    assert found.trip_current == near(22e-6, rel=1e-9)
+    assert found.output_pole == near((10e-6 + 22e-6 / 3) / (1.4 * UT_HOT) / 120e-15, rel=1e-9)
+    assert found.overshoot == near(overshoot, rel=1e-9)
+    assert found.overshoot_spread == near(0.06e-3, rel=1e-6)
+    assert found.settling == near(5e-9 + DELAY_HOT, rel=1e-9)
+    assert found.tripped
+    assert found.systematic == near(overshoot + 1.4e-3, rel=1e-9)
+    assert found.trim_step == near(0.4e-3 / BETA_HOT * (1 - math.exp(-DELAY_HOT / TAU_HOT)), rel=1e-9)
+
+    # noise, input-referred through the gain of 2.42 / 1.1
+    sampled = math.sqrt(BOLTZMANN * 358.15 * 2.62e-12) / 2.42e-12
+    transfer = math.sqrt(2 * 0.8 * 1.5 * 3 * BOLTZMANN * 358.15 / (BETA_HOT * C_OUT_HOT)) / 2.2
+    detector = 40e-6 / BETA_HOT / 2.2
+    assert (found.sampled_noise, found.transfer_noise, found.detector_noise) == near(
+        (sampled, transfer, detector), rel=1e-9)
+    assert found.noise == near(math.sqrt(sampled ** 2 + transfer ** 2 + detector ** 2), rel=1e-9)
+
+    # power, the residues averaging 0 V and the errors 2.03 mV
+    hand = 100e-6 * 1.2 + C_OUT_HOT * (0.6 + 2.03e-3) * 1.2 / 20e-9 + 40e-6 * 1.2 * 10 / 20 + 120e-6
+    assert found.power == near(hand, rel=1e-9)
+
+
+def test_corner_figures_when_inputs_do_not_trip(hand_point, monkeypatch):
+    one_missed = np.full(13, True)
+    one_missed[4] = False
+    monkeypatch.setattr(physics, "step_transfer", lambda loop, ideal: _transfers(slice(None), one_missed))
+    found = budget.evaluate(hand_point, SS_HOT, FACTORS, 0.4e-3)
+    assert not found.tripped
+    assert found.trip_current == near(22e-6, rel=1e-9)
+    assert math.isinf(found.settling) and math.isinf(found.overshoot_spread)
+
+    # M32 at its standing bias alone
+    monkeypatch.setattr(physics, "step_transfer", lambda loop, ideal: _transfers(slice(None), np.full(13, False)))
+    found = budget.evaluate(hand_point, SS_HOT, FACTORS, 0.4e-3)
+    assert math.isnan(found.trip_current)
+    assert found.output_pole == near(10e-6 / (1.4 * UT_HOT) / 120e-15, rel=1e-9)
+
+
+def test_faulted_mirror_takes_the_largest_shift(hand_point, monkeypatch):
+    # the clean loop (k = 3) and MI doubled (k = 6) at two corners; the second does not trip when doubled
+    errors = {3.0: np.array([1.0e-3, 2.0e-3, 3.0e-3]), 6.0: np.array([1.5e-3, 1.0e-3, 3.2e-3])}
+    tt = design.Corner("tt", "tt", 27.0, "typ")
+
+    def stepped(loop, ideal):
+        tripped = np.full(3, loop.mirror_ratio == 3.0 or loop.delay < 0.28e-9)
+        return physics.Transfers(ideal[:3], tripped, *([np.zeros(3)] * 3), errors[loop.mirror_ratio])
+
+    monkeypatch.setattr(physics, "step_transfer", stepped)
+    shifts = budget.faulted_mirror(hand_point, [tt, SS_HOT], FACTORS)
+    assert shifts["tt"] == near(1.0e-3, rel=1e-9)
+    assert math.isinf(shifts["ss_hot"])
+
+
+# ----------------------------------------------------------------------------
+# Budget over the corners
+# ----------------------------------------------------------------------------
 
 def test_capacitor_mismatch_by_hand():
     # 1 % / sqrt(32.72 um2) x sqrt(2 / 20) x 3 x 0.3 V
-    assert budget.capacitor_mismatch({"capacitors.c1_pf": 1.0}, 0.01) == pytest.approx(0.4976e-3, rel=1e-3)
+    assert budget.capacitor_mismatch({"capacitors.c1_pf": 1.0}, 0.01) == near(0.4976e-3, rel=1e-3)
+
+    # a unit of 49.08 fF of area and 0.92 fF of edge: 1.02 pF is 20.4 units, 1.03 pF is 20.6, 0.05 pF is one
+    for c1, units in ((1.02, 20), (1.03, 21), (0.05, 1)):
+        hand = 3 * 0.01 * math.sqrt(2 / (units * 5.72 * 5.72)) * 0.3
+        assert budget.capacitor_mismatch({"capacitors.c1_pf": c1}, 0.01) == near(hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_budget_by_hand(hand_point, monkeypatch, order):
+    by_name = {
+        "tt": corner_figures("tt", "tt", systematic=4.0e-3, trim_step=0.3e-3, overshoot_spread=0.03e-3,
+                             noise=110e-6, power=350e-6, settling=8e-9),
+        "tt_hot": corner_figures("tt_hot", "tt", systematic=2.2e-3, trim_step=0.2e-3, overshoot_spread=0.01e-3,
+                                 noise=90e-6, power=300e-6, settling=6e-9),
+        "ss_hot": corner_figures("ss_hot", "ss", systematic=1.0e-3, trim_step=0.15e-3, overshoot_spread=0.02e-3,
+                                 noise=100e-6, power=320e-6, settling=7e-9),
+    }
+    monkeypatch.setattr(budget, "evaluate", lambda point, corner, factors, step: by_name[corner.name])
+    corners = [item.corner for item in by_name.values()][::order]
+    found = budget.work(hand_point, corners, FACTORS, 0.01)
+
+    # 24 units of 50 fF in C1
+    mismatch = 3 * 0.01 * math.sqrt(2 / (24 * 5.72 * 5.72)) * 0.3
+    assert found.code_step == near(0.8e-3 / 2.4, rel=1e-9)
+    assert found.centre == near(2.5e-3, rel=1e-9)
+    assert found.range_needed == near(1.5e-3 + 1.5e-3, rel=1e-9)
+    assert found.range_given == near(0.15e-3 * 15 / 2, rel=1e-9)
+    assert found.residual == near(0.15e-3, rel=1e-9)
+    assert found.capacitor_mismatch == near(mismatch, rel=1e-9)
+    assert found.input_dependent == near(0.03e-3, rel=1e-9)
+    assert found.drift == near(1.8e-3, rel=1e-9)
+    assert found.residue_error == near(0.15e-3 + mismatch + 0.03e-3 + 1.8e-3, rel=1e-9)
+    assert (found.noise, found.power, found.settling) == near((110e-6, 350e-6, 8e-9), rel=1e-9)
+    assert found.all_trip
+
+    by_name["tt_hot"] = dataclasses.replace(by_name["tt_hot"], tripped=False)
+    assert not budget.work(hand_point, corners, FACTORS, 0.01).all_trip
+
+
+def test_with_changes_replaces_only_design_values(hand_point):
+    changed = budget.with_changes(hand_point, loop__k=4.0)
+    assert (changed["loop.k"], hand_point["loop.k"]) == (4.0, 3.0)
+    with pytest.raises(design.ModelError, match="loop.nothing is not a design value"):
+        budget.with_changes(hand_point, loop__nothing=1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -148,9 +469,51 @@ def _design_with(tmp_path, key, value):
     return path
 
 
-@pytest.mark.parametrize("key", sorted(design.RANGES))
+# accepted range of each input
+INPUT_RANGES = {
+    "capacitors.c1_pf":              (0.05, 20.0),
+    "capacitors.c2_pf":              (0.05, 20.0),
+    "capacitors.cp_pf":              (0.0, 5.0),
+    "capacitors.load_pf":            (0.0, 20.0),
+    "capacitors.wiring_pf":          (0.0, 5.0),
+    "loop.k":                        (0.5, 20.0),
+    "loop.tail_ua":                  (1.0, 2000.0),
+    "loop.gm_over_id":               (1.0, 30.0),
+    "loop.slope_factor":             (1.0, 2.0),
+    "loop.delta_mv":                 (0.01, 50.0),
+    "loop.standing_ua":              (0.0, 500.0),
+    "loop.early_v":                  (0.1, 100.0),
+    "loop.mirror_gate_ff":           (1.0, 5000.0),
+    "loop.vx_mirror_gate_ff":        (1.0, 5000.0),
+    "loop.vx_mirror_bias_ua":        (0.1, 2000.0),
+    "loop.gamma":                    (0.3, 2.0),
+    "loop.mirror_gm_ratio":          (0.0, 5.0),
+    "detector.delay_temp_exponent":  (0.0, 3.0),
+    "detector.noise_uv_at_vx":       (0.0, 1000.0),
+    "timing.transfer_window_ns":     (1.0, 100.0),
+    "timing.period_ns":              (1.0, 1000.0),
+    "trim.steps":                    (1, 255),
+    "trim.step_mv":                  (0.01, 10.0),
+    "systematic.top_plate_mv":       (-50.0, 50.0),
+    "systematic.autozero_mv":        (-50.0, 50.0),
+    "systematic.turn_off_kick_mv":   (-50.0, 50.0),
+    "random.offset_3sigma_mv":       (0.0, 50.0),
+    "power.supply_v":                (0.5, 5.0),
+    "power.comparators_uw":          (0.0, 10000.0),
+    "power.clocks_uw":               (0.0, 10000.0),
+    "power.detector_uw":             (0.0, 10000.0),
+    "power.strings_uw":              (0.0, 10000.0),
+    "targets.noise_uv":              (1.0, 10000.0),
+}
+
+
+def test_every_input_has_its_range():
+    assert design.RANGES == INPUT_RANGES
+
+
+@pytest.mark.parametrize("key", sorted(INPUT_RANGES))
 def test_each_input_limit(tmp_path, key):
-    low, high = design.RANGES[key]
+    low, high = INPUT_RANGES[key]
     step = max(abs(high) * 1e-6, 1e-9)
     for value in (low - step, high + step):
         with pytest.raises(design.ModelError, match=key.replace(".", r"\.")):
@@ -161,11 +524,34 @@ def test_each_input_limit(tmp_path, key):
         design.load_design(_design_with(tmp_path, key, value))
 
 
-def test_delay_and_mechanism_inputs(tmp_path):
-    with pytest.raises(design.ModelError, match="delay_ns.ss"):
-        design.load_design(_design_with(tmp_path, "detector.delay_ns", {"tt": 0.2, "ff": 0.15, "ss": 5.01}))
-    with pytest.raises(design.ModelError, match="each of tt, ff, ss"):
-        design.load_design(_design_with(tmp_path, "detector.delay_ns", {"tt": 0.2, "ff": 0.15}))
+def test_design_file_holds_exactly_the_model_inputs():
+    table_ = tomllib.loads(design.DESIGN.read_text())
+    given = {f"{section}.{name}" for section, entries in table_.items() for name in entries}
+    assert given == set(design.RANGES) | {"detector.delay_ns", "trim.mechanism"}
+
+
+@pytest.mark.parametrize("delays, problem", [({"tt": 0.2, "ff": 0.15, "ss": 5.000001}, "delay_ns.ss = 5.000001 is outside"),
+                                             ({"tt": 0.2, "ff": 0.000999, "ss": 0.27}, "delay_ns.ff = 0.000999 is outside"),
+                                             ({"tt": 0.2, "ff": 0.15}, "each of tt, ff, ss")])
+def test_delay_inputs(tmp_path, delays, problem):
+    with pytest.raises(design.ModelError, match=problem):
+        design.load_design(_design_with(tmp_path, "detector.delay_ns", delays))
+
+
+def test_delay_limits_are_accepted(tmp_path):
+    for delays in ({"tt": 0.001, "ff": 0.001, "ss": 0.001}, {"tt": 5.0, "ff": 5.0, "ss": 5.0}):
+        loaded = design.load_design(_design_with(tmp_path, "detector.delay_ns", delays))
+        assert loaded["detector.delay_ns.ss"] == delays["ss"]
+
+
+def test_delay_must_be_a_number(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text(design.DESIGN.read_text().replace("ss = 0.27", 'ss = "0.27"'))
+    with pytest.raises(design.ModelError, match="delay_ns.ss = '0.27' is not a number"):
+        design.load_design(path)
+
+
+def test_mechanism_and_whole_number_inputs(tmp_path):
     with pytest.raises(design.ModelError, match="trim.mechanism"):
         design.load_design(_design_with(tmp_path, "trim.mechanism", "nomechanism"))
     with pytest.raises(design.ModelError, match="not a whole number"):
@@ -186,15 +572,17 @@ def test_missing_and_garbled_inputs(tmp_path):
 
 
 @pytest.mark.parametrize("case, problem", [("no_corner", "names no corner"), ("bad_corner", "process 'sf'"),
-                                           ("hot_corner", "outside -55 C to 150 C"), ("garbled", "cannot be read")])
+                                           ("hot_corner", "151.0 C, outside -55 C to 150 C"),
+                                           ("cold_corner", "-55.1 C, outside -55 C to 150 C"),
+                                           ("nameless_corner", "lacks a name"), ("garbled", "cannot be read")])
 def test_bad_corners(case, problem):
     with pytest.raises(design.ModelError, match=problem):
         design.load_corners(CASES / f"{case}.toml")
 
 
 def test_kit_figures_are_read_from_the_kit(tmp_path):
-    assert design.kit_capacitor_corners() == pytest.approx({"typ": 1.0, "bcs": 0.9, "wcs": 1.1})
-    assert design.kit_capacitor_mismatch() == pytest.approx(0.01)
+    assert design.kit_capacitor_corners() == near({"typ": 1.0, "bcs": 0.9, "wcs": 1.1})
+    assert design.kit_capacitor_mismatch() == near(0.01)
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
     (tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout").mkdir(parents=True)
@@ -206,63 +594,163 @@ def test_kit_figures_are_read_from_the_kit(tmp_path):
         design.kit_capacitor_mismatch(partial)
 
 
-# ----------------------------------------------------------------------------
-# The design table
-# ----------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def planned():
-    return budget.work()
-
-
-def test_corners_follow_the_kit_and_temperature(planned):
-    by_name = {item.corner.name: item for item in planned.corners}
-    assert by_name["ff_cold"].c_out < by_name["tt"].c_out < by_name["ss_hot"].c_out
-    assert by_name["tt_cold"].transconductance > by_name["tt"].transconductance > by_name["tt_hot"].transconductance
-    assert by_name["ss_hot"].delay > by_name["tt"].delay > by_name["ff_cold"].delay
-
-
-def test_plan_trim_reaches_only_the_overshoot_share(planned):
-    # second review, case 1: (delta / beta)(1 - exp(-td / tau)) of the step reaches the output
-    tt = next(item for item in planned.corners if item.corner.name == "tt")
-    share = 1 - math.exp(-tt.delay / tt.tau)
-    assert tt.trim_step == pytest.approx(planned.code_step / tt.beta * share, rel=1e-6)
-    assert planned.range_given < planned.range_needed
-
-
-def test_both_references_give_the_whole_step():
-    moved = budget.work(budget.with_changes(design.load_design(), trim__mechanism="both"))
-    tt = next(item for item in moved.corners if item.corner.name == "tt")
-    assert tt.trim_step == pytest.approx(0.85e-3, rel=1e-6)
-    assert moved.range_given >= moved.range_needed
-
-
-def test_doubled_mirror_is_caught_with_clean_codes():
-    shifts = budget.faulted_mirror(design.load_design(), design.load_corners(), design.kit_capacitor_corners())
-    assert min(shifts.values()) > 2e-3
-
-
-def test_table_prints_each_budget(capsys):
-    assert table.main([]) == 0
-    printed = capsys.readouterr().out
-    assert "trim half-range against offsets to cover" in printed and "DOES NOT CLOSE" in printed
-    assert printed.count("caught") >= 7
+def test_settings_on_the_command_line(capsys):
+    assert table.parse_setting("loop.k=4") == ("loop.k", 4.0)
+    assert table.parse_setting("trim.mechanism = both") == ("trim.mechanism", "both")
+    assert table.main(["--set", "loop.k"]) == 1
+    assert "'loop.k' is not NAME=VALUE" in capsys.readouterr().err
+    assert table.main(["--set", "loop.nothing=1"]) == 1
+    assert "loop.nothing is not a design value" in capsys.readouterr().err
 
 
 def test_table_fails_on_a_garbled_design(capsys):
     assert table.main(["--design", str(CASES / "garbled.toml")]) == 1
     assert "cannot be read" in capsys.readouterr().err
-    assert table.main(["--set", "loop.nothing=1"]) == 1
 
 
-def test_noise_estimator_spread_on_synthetic_data():
-    # 64 conversions give about 8.9 % of spread in the estimated rms
-    assert physics.estimate_spread(64) == pytest.approx(0.0891, rel=1e-3)
-    draws = np.random.default_rng(20261220).normal(0.0, 1.0, size=(4000, 64))
-    estimates = draws.std(axis=1, ddof=1)
-    assert estimates.std() / estimates.mean() == pytest.approx(physics.estimate_spread(64), rel=0.05)
-    with pytest.raises(ValueError):
-        physics.estimate_spread(1)
+# ----------------------------------------------------------------------------
+# The design table
+# ----------------------------------------------------------------------------
+
+LIMITS = {"residue_error": (None, 2.0), "power": (None, 500.0), "noise": (None, 150.0), "trim_step": (None, 1.0)}
+WINDOW_AND_TARGET = {"timing.transfer_window_ns": 10.0, "targets.noise_uv": 115.0}
+
+
+def _closing_budget(**changes):
+    values = dict(
+        corners=[corner_figures("tt", output_pole=3.03e9, bandwidth=1e9, trim_step=0.99e-3),
+                 corner_figures("ss_hot", output_pole=4e9, bandwidth=1e9, trim_step=0.5e-3)],
+        code_step=0.0, centre=0.0, range_needed=2.0e-3, range_given=2.02e-3, capacitor_mismatch=0.0, drift=0.0,
+        input_dependent=0.0, residual=0.0, residue_error=1.98e-3, noise=114e-6, power=495e-6, settling=9.9e-9,
+        all_trip=True)
+    values.update(changes)
+    return budget.Budget(**values)
+
+
+SLOW_POLE = [corner_figures("tt", output_pole=4e9, bandwidth=1e9), corner_figures("ss_hot", output_pole=2.97e9, bandwidth=1e9)]
+LARGE_STEP = [corner_figures("tt", output_pole=4e9, bandwidth=1e9, trim_step=0.5e-3),
+              corner_figures("ss_hot", output_pole=4e9, bandwidth=1e9, trim_step=1.01e-3)]
+
+
+@pytest.mark.parametrize("failing, changes", [
+    ((), {}),
+    ((0,), {"all_trip": False}),
+    ((1,), {"settling": 10.1e-9}),
+    ((2,), {"corners": SLOW_POLE}),
+    ((2,), {"corners": SLOW_POLE[::-1]}),
+    ((3,), {"range_given": 1.98e-3}),
+    ((4,), {"corners": LARGE_STEP}),
+    ((4,), {"corners": LARGE_STEP[::-1]}),
+    ((5,), {"residue_error": 2.02e-3}),
+    ((6, 7), {"noise": 151e-6}),
+    ((7,), {"noise": 116e-6}),
+    ((8,), {"power": 505e-6}),
+])
+def test_each_budget_fails_only_past_its_bound(failing, changes):
+    lines = table.checks(_closing_budget(**changes), WINDOW_AND_TARGET, LIMITS)
+    assert [closes for *_, closes in lines] == [index not in failing for index in range(9)]
+
+
+def test_table_prints_the_figures_by_hand(monkeypatch, capsys):
+    first = corner_figures(
+        "tt", beta=0.5, c_out=1.5e-12, transconductance=3e-3, bandwidth=1e9, tau=1e-9, delay=0.2e-9,
+        trip_current=20e-6, output_pole=3e9, vx_pole=20e9, overshoot=2e-3, overshoot_spread=0.01e-3,
+        settling=6.5e-9, systematic=3.5e-3, trim_step=0.15e-3, sampled_noise=45e-6, transfer_noise=70e-6,
+        detector_noise=50e-6, noise=97e-6, power=360e-6)
+    second = dataclasses.replace(first, corner=design.Corner("ss_hot", "ss", 85.0, "wcs"), bandwidth=0.8e9,
+                                 trip_current=math.nan, output_pole=2e9)
+    result = _closing_budget(corners=[first, second], centre=3.7e-3, residual=0.1e-3, capacitor_mismatch=0.5e-3,
+                             input_dependent=0.02e-3, drift=1.03e-3, residue_error=1.65e-3)
+    monkeypatch.setattr(budget, "work", lambda point, corners: result)
+    monkeypatch.setattr(budget, "faulted_mirror",
+                        lambda point, corners, factors: {"tt": 0.3e-3, "ss_hot": 0.4e-3, "ff": math.inf})
+    assert table.main([]) == 0
+    printed = capsys.readouterr().out
+    rows = {line[:38].strip(): line[38:].split() for line in printed.splitlines()}
+    expected = {
+        "beta": ["0.5000", "0.5000"], "C_out": ["pF", "1.500", "1.500"], "G": ["mA/V", "3.000", "3.000"],
+        "loop bandwidth G beta / C_out": ["Mrad/s", "1000", "800"], "time constant": ["ns", "1.000", "1.000"],
+        "detector delay": ["ns", "0.200", "0.200"], "current at the trip, largest": ["uA", "20.00", "-"],
+        "output mirror pole at that current": ["Mrad/s", "3000", "2000"],
+        "output pole over bandwidth": ["3.00", "2.50"], "VX-side pole over bandwidth": ["20.00", "25.00"],
+        "overshoot at VCM input": ["mV", "2.000", "2.000"], "error spread over the input": ["mV", "0.010", "0.010"],
+        "cut-off after the preset, latest": ["ns", "6.50", "6.50"],
+        "systematic offset before trim": ["mV", "3.500", "3.500"], "trim step at the output": ["mV", "0.150", "0.150"],
+        "sampled noise, input": ["uV", "45.0", "45.0"], "transfer noise, input": ["uV", "70.0", "70.0"],
+        "detector noise, input": ["uV", "50.0", "50.0"], "noise, total": ["uV", "97.0", "97.0"],
+        "power": ["uW", "360.0", "360.0"],
+    }
+    assert {label: rows[label] for label, *_ in table.ROWS} == expected
+    for line in ("trim centre (systematic sum)      3.700 mV", "residual after trim, half step    0.100 mV",
+                 "C1/C2 mismatch, three sigma       0.500 mV", "spread over the input             0.020 mV",
+                 "drift over temperature            1.030 mV",
+                 "tt       offset moves   0.300 mV, residue error up to   1.950 mV: NOT CAUGHT",
+                 "ss_hot   offset moves   0.400 mV, residue error up to   2.050 mV: caught",
+                 "ff       offset moves no trip, residue error up to     inf mV: caught"):
+        assert line in printed
+    assert "output mirror pole over bandwidth, least             2.50 against         3  DOES NOT CLOSE" in printed
+
+
+@pytest.fixture(scope="module")
+def plan_run():
+    """The design table of the plan's design, with the budget and mirror shifts it printed."""
+    kept = {}
+
+    def keep(function, name):
+        def kept_call(*args, **kwargs):
+            kept[name] = function(*args, **kwargs)
+            return kept[name]
+        return kept_call
+
+    printed = io.StringIO()
+    with pytest.MonkeyPatch.context() as patch, contextlib.redirect_stdout(printed):
+        patch.setattr(budget, "work", keep(budget.work, "budget"))
+        patch.setattr(budget, "faulted_mirror", keep(budget.faulted_mirror, "shifts"))
+        code = table.main([])
+    return code, printed.getvalue(), kept["budget"], kept["shifts"]
+
+
+def test_plan_table_prints_each_budget(plan_run):
+    code, printed, _, _ = plan_run
+    assert code == 0
+    assert "trim half-range against offsets to cover" in printed and "DOES NOT CLOSE" in printed
+    assert printed.count("caught") == 7 and "NOT CAUGHT" not in printed
+
+
+def test_corners_follow_the_kit_and_temperature(plan_run):
+    by_name = {item.corner.name: item for item in plan_run[2].corners}
+    assert by_name["ff_cold"].c_out < by_name["tt"].c_out < by_name["ss_hot"].c_out
+    assert by_name["tt_cold"].transconductance > by_name["tt"].transconductance > by_name["tt_hot"].transconductance
+    assert by_name["ss_hot"].delay > by_name["tt"].delay > by_name["ff_cold"].delay
+
+
+def test_plan_trim_reaches_only_the_overshoot_share(plan_run):
+    # second review, case 1: (delta / beta)(1 - exp(-td / tau)) of the step reaches the output
+    planned = plan_run[2]
+    tt = next(item for item in planned.corners if item.corner.name == "tt")
+    share = 1 - math.exp(-tt.delay / tt.tau)
+    assert tt.trim_step == near(planned.code_step / tt.beta * share, rel=1e-6)
+    assert planned.range_given < planned.range_needed
+
+
+def test_systematic_offset_is_the_sum_of_its_terms(plan_run):
+    planned = plan_run[2]
+    tt = next(item for item in planned.corners if item.corner.name == "tt")
+    # overshoot plus 0.8 mV, 0.4 mV and 0.3 mV of switch charge and turn-off kick
+    assert tt.systematic == near(tt.overshoot + 1.5e-3)
+    assert planned.centre == near((max(item.systematic for item in planned.corners)
+                                            + min(item.systematic for item in planned.corners)) / 2)
+
+
+def test_doubled_mirror_is_caught_with_clean_codes(plan_run):
+    assert min(plan_run[3].values()) > 2e-3
+
+
+def test_both_references_give_the_whole_step():
+    moved = budget.work(budget.with_changes(design.load_design(), trim__mechanism="both"))
+    tt = next(item for item in moved.corners if item.corner.name == "tt")
+    assert tt.trim_step == near(0.85e-3, rel=1e-6)
+    assert moved.range_given >= moved.range_needed
 
 
 def test_a_mirror_ratio_of_ten_breaks_the_noise_limit():
@@ -272,11 +760,3 @@ def test_a_mirror_ratio_of_ten_breaks_the_noise_limit():
     tenfold = budget.evaluate(budget.with_changes(point, loop__k=10.0), hot, design.kit_capacitor_corners(), 0.4e-3)
     assert planned.noise < 115e-6
     assert tenfold.noise > 150e-6
-
-
-def test_systematic_offset_is_the_sum_of_its_terms(planned):
-    tt = next(item for item in planned.corners if item.corner.name == "tt")
-    # overshoot plus 0.8 mV, 0.4 mV and 0.3 mV of switch charge and turn-off kick
-    assert tt.systematic == pytest.approx(tt.overshoot + 1.5e-3)
-    assert planned.centre == pytest.approx((max(item.systematic for item in planned.corners)
-                                            + min(item.systematic for item in planned.corners)) / 2)

@@ -56,8 +56,8 @@ def corner_values(point, corner, cap_factors):
     return c1, c2, cp, load, wiring, gm * point["loop.k"], delay
 
 
-def make_loop(point, corner, cap_factors, k=None, code_shift=0.0):
-    """The loop at a corner, with the trim shift code_shift at VX (both references or the null alone)."""
+def make_loop(point, corner, cap_factors, k=None):
+    """The loop at a corner with the trim at its centre code, and MI's ratio k if given."""
     c1, c2, cp, load, wiring, transconductance, delay = corner_values(point, corner, cap_factors)
     k_design = point["loop.k"]
     k = k_design if k is None else k
@@ -69,9 +69,8 @@ def make_loop(point, corner, cap_factors, k=None, code_shift=0.0):
     beta = physics.feedback_factor(c1, c2, cp)
     c_out = physics.output_capacitance(c1, c2, cp, load, wiring)
     delta = point["loop.delta_mv"] * 1e-3
-    trip = code_shift if point["trim.mechanism"] == "both" else 0.0
     return physics.Loop(
-        transconductance=transconductance, beta=beta, c_out=c_out, null=delta + code_shift, trip=trip, delay=delay,
+        transconductance=transconductance, beta=beta, c_out=c_out, null=delta, trip=0.0, delay=delay,
         slew_current=k * point["loop.tail_ua"] * 1e-6, vx_pole=vx_pole,
         mirror_gate=point["loop.mirror_gate_ff"] * 1e-15 * (1 + k) / (1 + k_design), mirror_ratio=k,
         diode_bias=standing / k_design, sink=standing, thermal_voltage=ut, slope_factor=slope,
@@ -84,12 +83,11 @@ def residues():
     return physics.ideal_residue(INPUTS, decisions, VREF)
 
 
-def systematic_offset(point, corner, overshoot, spread_sign=0):
+def systematic_offset(point, overshoot):
     """The systematic output offset: switch charges, turn-off kick and overshoot."""
-    terms = (("top_plate", "top_plate_spread"), ("autozero", "autozero_spread"), ("turn_off_kick", "turn_off_spread"))
     total = overshoot
-    for base, spread in terms:
-        total += (point[f"systematic.{base}_mv"] + spread_sign * point[f"systematic.{spread}_mv"]) * 1e-3
+    for name in ("top_plate", "autozero", "turn_off_kick"):
+        total += point[f"systematic.{name}_mv"] * 1e-3
     return total
 
 
@@ -109,7 +107,7 @@ def code_step_at_vx(point, cap_factors, corners):
     return point["trim.step_mv"] * 1e-3 * physics.feedback_factor(c1, c2, cp)
 
 
-def power(point, corner, c_out, final_outputs):
+def power(point, c_out, final_outputs):
     supply = point["power.supply_v"]
     rate = 1 / (point["timing.period_ns"] * 1e-9)
     tail = point["loop.tail_ua"] * 1e-6 * supply
@@ -141,11 +139,11 @@ def evaluate(point, corner, cap_factors, code_step):
         trip_current=trip_current, overshoot=overshoot,
         overshoot_spread=float(np.nanmax(runs.error) - np.nanmin(runs.error)) if runs.tripped.all() else math.inf,
         settling=settling, tripped=bool(runs.tripped.all()),
-        systematic=systematic_offset(point, corner, overshoot),
+        systematic=systematic_offset(point, overshoot),
         trim_step=trim_step_at_output(point, corner, cap_factors, code_step),
         sampled_noise=sampled, transfer_noise=transfer, detector_noise=detector,
         noise=physics.rss(sampled, transfer, detector),
-        power=power(point, corner, loop.c_out, runs.error + ideal))
+        power=power(point, loop.c_out, runs.error + ideal))
 
 
 @dataclass(frozen=True)

@@ -177,7 +177,7 @@ def step_transfer(loop, ideal, steps=6000):
     trip_current = np.full_like(ideal, np.nan)
     trip_output = np.full_like(ideal, np.nan)
     cut_time = np.full_like(ideal, np.inf)
-    previous = loop.beta * (vout - ideal)
+    previous = np.full_like(ideal, np.nan)
     rate = 1.0 / (loop.slope_factor * loop.thermal_voltage * loop.mirror_gate) if loop.mirror_gate > 0 else math.inf
 
     for step in range(steps):
@@ -200,7 +200,7 @@ def step_transfer(loop, ideal, steps=6000):
         newly = ~tripped & (vx >= loop.trip) & (step > 0)
         if newly.any():
             fraction = (loop.trip - previous[newly]) / np.maximum(vx[newly] - previous[newly], 1e-30)
-            crossing = now - dt + np.clip(fraction, 0.0, 1.0) * dt
+            crossing = now - dt + np.maximum(fraction, 0.0) * dt
             tripped |= newly
             trip_time[newly] = crossing
             trip_current[newly] = current[newly]

@@ -1,0 +1,58 @@
+# ============================================================================
+# hand_point.toml                 Design point of the hand-worked model cases
+# ============================================================================
+
+# Round values, unequal where the model could confuse two of them.
+
+[capacitors]
+c1_pf     = 1.2
+c2_pf     = 1.0
+cp_pf     = 0.2
+load_pf   = 0.9
+wiring_pf = 0.1
+
+[loop]
+k                 = 3
+tail_ua           = 100
+gm_over_id        = 20.0
+slope_factor      = 1.4
+delta_mv          = 3.0
+standing_ua       = 30.0
+early_v           = 5.0
+mirror_gate_ff    = 120.0
+vx_mirror_gate_ff = 80.0
+vx_mirror_bias_ua = 60.0
+gamma             = 0.8
+mirror_gm_ratio   = 0.5
+
+[detector]
+delay_ns            = {tt = 0.25, ff = 0.15, ss = 0.3}
+delay_temp_exponent = 1.5
+noise_uv_at_vx      = 40.0
+
+[timing]
+transfer_window_ns = 10.0
+period_ns          = 20.0
+
+[trim]
+mechanism = "null_only"
+steps     = 15
+step_mv   = 0.8
+
+[systematic]
+top_plate_mv     = 0.7
+autozero_mv      = 0.5
+turn_off_kick_mv = 0.2
+
+[random]
+offset_3sigma_mv = 1.5
+
+[power]
+supply_v       = 1.2
+comparators_uw = 30.0
+clocks_uw      = 60.0
+detector_uw    = 20.0
+strings_uw     = 10.0
+
+[targets]
+noise_uv = 115.0
