@@ -308,7 +308,7 @@ grounded, and the capacitance is read from the current into TOP as
 C = Im(I) / (2 pi f V). That current carries the extracted wiring capacitance
 between TOP and the plate as well as the MIM, which puts the measured value
 above the hand value. The table gives the figures of ``python -m pytest -q -s
-tests/test_extracted.py`` at commit XXXXXXX, which are the same for B1 and B2.
+tests/test_extracted.py`` at commit 1c866a9, which are the same for B1 and B2.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +370,7 @@ resistance). A factor of 2 moves the figure by
 100 % or -50 %.
 
 The table gives the measured resistance against the hand value at each
-corner (``signoff run signoff/primitives.toml`` at commit 632bd0c). Every row
+corner (``signoff run signoff/primitives.toml`` at commit 1c866a9). Every row
 is met at every corner, at worst by +1.23 % (rppd_s), +0.20 % (rppd_m) and
 +0.17 % (rppd_l), each at ff_hot.
 
