@@ -5,6 +5,7 @@
 SIGNOFF ?= signoff
 CONFIGS := primitives zcbc_stage bootstrap_switch
 VENV    := $(CURDIR)/.venv
+JOBS    ?= 2
 
 # The project's own interpreter, made from pyproject.toml on first use. The
 # path is absolute so that fault commands, which signoff runs in its copies
@@ -13,7 +14,7 @@ PYTHON ?= $(VENV)/bin/python
 export PYTHON
 ENVIRONMENT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all views lef test pytest rings model signoff clean
+.PHONY: all views lef test pytest rings model offsets signoff clean
 
 all: views
 
@@ -41,6 +42,11 @@ rings: views
 model: $(ENVIRONMENT)
 	$(PYTHON) -m zapsampler.model
 	ngspice -b benches/ideal_vccs.sp
+
+# VREFT shift of each corner and mismatch sample, a generated file that is
+# committed; its runs are long, so test does not make it
+offsets: $(ENVIRONMENT)
+	$(PYTHON) -m zapsampler.measure.offsets --jobs $(JOBS)
 
 # Every configuration runs, even after a failure, so that all verdicts print.
 signoff: views

@@ -6,9 +6,6 @@
 * and has its own supply and IBIAS. The second period is measured, so the
 * auto-zero starts from a tripped detector.
 
-* stand-alone runs only: the lead removes this line for signoff
-.include ../schematic/dzcd.spice
-
 .param slope = 5
 .param vcm   = 0.6
 .param lead  = {max(0.002, slope * 0.002)}
@@ -59,20 +56,24 @@ foreach s 1 2 5 7 10 20 50 100
   meas tran tnear when v(vx)=0.57 rise=1 from=39n
 
   foreach d dyn inv4 inv4s pre
-    * trip, overshoot and delay
+    * Trip, overshoot and delay. A design that does not trip before PHI2
+    * ends prints no figure at that slope; toff keeps its zero then.
+    let toff = 0
     meas tran toff when v(off_$d)=0.6 rise=1 from=39n to=49.7n
-    meas tran vxoff find v(vx) at=$&toff
-    let mv = 1000 * (vxoff - 0.6)
-    let ns = 1e9 * (toff - tx)
-    echo {$d}_s{$s}_mv = $&mv
-    echo {$d}_s{$s}_ns = $&ns
+    if toff > 0
+      meas tran vxoff find v(vx) at=$&toff
+      let mv = 1000 * (vxoff - 0.6)
+      let ns = 1e9 * (toff - tx)
+      echo {$d}_s{$s}_mv = $&mv
+      echo {$d}_s{$s}_ns = $&ns
 
-    * OFF low from PHI2I to 30 mV below VCM, high after the trip
-    meas tran low max v(off_$d) from=38.5n to=$&tnear
-    let hold_from = toff + 0.5n
-    meas tran held min v(off_$d) from=$&hold_from to=60n
-    echo {$d}_s{$s}_low_v = $&low
-    echo {$d}_s{$s}_held_v = $&held
+      * OFF low from PHI2I to 30 mV below VCM, high after the trip
+      meas tran low max v(off_$d) from=38.5n to=$&tnear
+      let hold_from = toff + 0.5n
+      meas tran held min v(off_$d) from=$&hold_from to=60n
+      echo {$d}_s{$s}_low_v = $&low
+      echo {$d}_s{$s}_held_v = $&held
+    end
 
     * supply power over the second period
     if $s = 2

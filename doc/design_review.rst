@@ -286,7 +286,95 @@ inside the 10.7 ns window, the PHI2I preset leaving VX between 0.16 V and
 0.48 V, 0.8 % three-sigma mismatch between the two injection paths, the trim
 range, and the worst power of 478 uW with these fixes against 500 uW.
 
-4. Primitive figures that bear on the review
+4. Review of the changed plan
+=============================
+
+The plan was changed after the second reading and the project's own findings
+R-1 to R-8, and the changed sections were reviewed again by one reviewer with
+only the specification and the plan, who checked numbers with short runs on
+the kit's models (not kept in the project). The findings are summarised in the
+table in the project's words. SR rows came from the second reading, CR rows
+from the reviewer of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 27 25
+
+   * - ID
+     - Severity
+     - Finding
+     - Change to the plan
+     - Covered by
+   * - SR-1
+     - high
+     - The detector ends the transfer at its own trip, so a trim of the
+       control block's null alone reaches the output only through the part
+       of the overshoot that it changes, 0.16 mV a step and 2.3 mV of range.
+     - The trim moves VREFT, the one reference of the control block and the
+       detector.
+     - STUDY-SR1
+   * - SR-2
+     - high
+     - A code found at each temperature hides the drift of a die that is
+       calibrated at one temperature and then runs at another.
+     - Codes are keyed by process, temperature and seed, and each end of
+       the temperature range runs with the code found at the other end.
+     - The pairing rule of the shift lookup, ``tests/test_conversion.py``;
+       the residue row at the cold and hot corners.
+   * - SR-3
+     - high
+     - The loop bandwidth G beta / C_out is 1,020 Mrad/s, so the
+       mirror-pole rule was 2 pi too low, and the standing bias it implied
+       moves the current at the trip with the output.
+     - Figure corrected; the pole rule is applied at the kit's gm and gate
+       capacitance where the transfer ends.
+     - STUDY-SR3
+   * - SR-4
+     - high
+     - A source that carries the 320 uA slew at 0.25 V has a 0.68 pF gate,
+       five times the 150 fF that the hand model assumed.
+     - The slew is carried at 0.5 V or more by a 16/0.5 um source, or by a
+       coarse source beside a narrow fine one.
+     - STUDY-SR4
+   * - CR-1
+     - high
+     - A detector needs an overdrive before its output moves, so at a slow
+       ramp the overshoot is 12 mV to 22 mV at the output and drifts by
+       1.4 mV to 2.9 mV over temperature.
+     - The overshoot is measured against the slope first, and candidate C
+       ends the transfer on a settled fine loop that the detector does not
+       touch.
+     - STUDY-CR1
+   * - CR-2
+     - high
+     - Near the trip the output mirror runs in moderate inversion (Id/gm
+       about 80 mV), so the lag term is about 24 uA and the pole about equal
+       to the loop bandwidth.
+     - Relations written with the kit's Id/gm; the pole bound is 2 where the
+       transfer ends.
+     - STUDY-CR2
+   * - CR-3
+     - medium
+     - The capacitor mismatch line took 0.3 V as the largest
+       \|Vin - D Vref\|; it is 0.45 V just past a threshold, 0.78 mV.
+     - Budget rewritten with 0.78 mV.
+     - The conversion bench's points just past each threshold; the residue
+       row at 30 samples.
+   * - CR-4
+     - medium
+     - A code found at 27 C does not model a die powered up cold and run
+       hot.
+     - As SR-2.
+     - As SR-2.
+   * - CR-5
+     - low
+     - At 1.8 s a conversion the CI cuts leave 85 core minutes against the
+       80 targeted.
+     - Cuts start at 1.6 s a conversion; options relaxed only where a
+       one-corner comparison shows no change above 0.05 mV.
+     - STUDY-CR5
+
+5. Primitive figures that bear on the review
 ============================================
 
 The primitives' sign-off run (``signoff run signoff/primitives.toml`` at commit

@@ -12,7 +12,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "detector.sp"
 CASES = Path(__file__).parent / "cases" / "detector"
-INCLUDE = ".include ../schematic/dzcd.spice"
 SLOPES = [1, 2, 5, 7, 10, 20, 50, 100]
 
 # trip above VCM (mV), RC of OFF (ns) and supply resistor (kohm) of each case
@@ -21,10 +20,9 @@ KNOWN = {"dyn": (0.0, 0.5, 120.0), "inv4": (1.0, 0.1, 60.0), "inv4s": (7.0, 0.1,
 
 def _run(folder, library):
     """Figures and output of the bench with the designs taken from a case library."""
-    text = DECK.read_text()
-    assert text.count(INCLUDE) == 1, "the bench must include the schematic on exactly one line"
-    lines = text.replace(INCLUDE, f".include {library}").split("\n")
-    lines.insert(1, ".param vdd=1.2")
+    # signoff supplies the supply parameter and the cells after the title line
+    lines = DECK.read_text().split("\n")
+    lines[1:1] = [".param vdd=1.2", f".include {library}"]
     (folder / "deck.sp").write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     figures = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", done.stdout, re.M)}

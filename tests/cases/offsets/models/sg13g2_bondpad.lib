@@ -1,0 +1,1 @@
+* sg13g2_bondpad.lib  Stand-in kit: no devices
