@@ -84,23 +84,31 @@ this is the paper's equation (1).
 ---------------------------
 
 In the transfer phase VX = beta (Vout - Videal), with
-beta = C2/(C1 + C2 + Cp), and the source gives G (Vnull - VX), limited to
-k times the tail current, into C_out = CL + C2 (C1 + Cp)/(C1 + C2 + Cp) +
-Cwire. The error decays with tau = C_out/(G beta). The detector trips where
-VX reaches its trip point, delta below the null, and MI stops td later, so the
-output-referred overshoot of the linear loop is
-(delta/beta)(1 - exp(-td/tau)). G follows the pair's gm/Id, taken as weak
-inversion (1/(n UT)), so it rises by 29 % at -40 C and falls by 16 % at 85 C.
+beta = C2/(C1 + C2 + Cp), and the control block gives G (Vnull - VX), limited
+to plus or minus k times the tail current, into C_out = CL + C2 (C1 + Cp)/
+(C1 + C2 + Cp) + Cwire. The error of the linear loop decays with
+tau = C_out/(G beta). G and the null are taken at each corner from the control
+block of the transistor-level study in open loop (section 7.2). The null lies
+above VCM, where the detector trips.
 
 The model steps the transfer in time with a fixed count of steps
 (``zapsampler.model.physics.step_transfer``). The control current passes the
 VX-side mirror's pole and then the output mirror, whose diode M32 follows its
-input at a rate of its own current over n UT Cg. A mirror without a standing
-bias is therefore slow near zero current, and the current at the trip is
-larger than G delta. A standing bias in MI, removed by a matched sink, adds
-the output conductance of both. The stepped transfer meets the closed form of
-the linear loop within 0.5 % and a slewing case worked by hand within 0.5 %
-(``tests/test_model.py``).
+input at a rate of its own current over (Id/gm) Cg. A reversed control current
+pulls M32 towards zero faster, and neither M32 nor MI reverses. Id/gm of each
+mirror is given at 27 C and scales with absolute temperature. M32 starts the
+transfer at the tail current, because the control block drives it through the
+preset. MI's current is scaled by its Early voltage from the output level at
+which its drain voltage equals that of M32. A standing bias in MI, removed by
+a matched sink, adds the output conductance of both.
+
+The detector fires where VX crosses VCM, and OFF rises a delay later. The
+delay is the detector's overshoot at the slope of the crossing over that
+slope, interpolated in slope from its ramp table (the detector study, section
+3.4). Outside the table the delay of its nearest end is held. MI stops a fixed
+time after OFF, which stands for the enable path and MI's gate. The stepped
+transfer meets the closed form of the linear loop within 0.5 %, and cases
+worked by hand within 0.5 % (``tests/test_model.py``).
 
 3.3 Noise
 ---------
@@ -114,47 +122,53 @@ exceeds the 150 uV limit, as the first review found (DR-1).
 3.4 Offset and error budget
 ---------------------------
 
-The systematic output offset is the overshoot plus the top-plate and
-auto-zero switch charges and MI's turn-off kick, whose values are assumed
-from the plan until the schematic measures them. The trim centres on the
-middle of the systematic offsets over the corners, and must reach that spread
-plus the 2.0 mV of random offset left after auto-zero. The residue error after
-trim is the sum of half the largest step, three sigma of C1 against C2 at the
-largest |Vin - D Vref| (from the kit's mismatch model), the spread of the
-error over the input, and the drift of the systematic offset over temperature
-within one process, since the trim is set once at power-up.
+The systematic output offset is the overshoot plus the top-plate switch
+charge, which the study gives as 2.68 mV at the output (section 7.2). The
+auto-zero charge of the control block is contained in its measured null, that
+of the detector in its ramp table, and MI's turn-off charge in the time after
+OFF, so those terms are zero. The trim centres on the middle of the systematic
+offsets over the corners, and must reach that spread plus the 2.0 mV of random
+offset left after auto-zero. The residue error after trim is the sum of half
+the largest step, three sigma of C1 against C2 at the largest |Vin - D Vref|
+(from the kit's mismatch model), the spread of the error over the input, and
+the drift of the systematic offset over temperature within one process, since
+the trim is set once at power-up.
 
 4. Design table
 ===============
 
-The table was printed by ``python -m zapsampler.model`` at commit 9627d8d, for the design the plan proposes
-(``zapsampler/model/design.toml``: C1 = C2 = 1.0 pF, k = 2, tail 160 uA at
-gm/Id 22, delta 2 mV, no standing bias, and the trim moving the control-block
-null only).
+The table was printed by ``python -m zapsampler.model`` at commit XXXXXXX, for
+candidate A as the transistor-level study built it (``zapsampler/model/design.toml``:
+C1 = C2 = 1.0 pF, Cp = 0.095 pF, k = 2, 156 uA of tail, the control block,
+mirrors and detector as measured in section 7.2, no standing bias, and the
+trim moving the control-block null only).
 
 ::
 
                                           unit          tt  tt_cold   tt_hot  ff_cold   ff_hot  ss_cold   ss_hot
-   beta                                             0.4651   0.4651   0.4651   0.4615   0.4615   0.4681   0.4681
-   C_out                                  pF         1.585    1.585    1.585    1.435    1.435    1.735    1.735
-   G                                      mA/V       3.520    4.532    2.950    4.532    2.950    4.532    2.950
-   loop bandwidth G beta / C_out          Mrad/s      1033     1330      866     1458      949     1222      796
-   time constant                          ns         0.968    0.752    1.155    0.686    1.054    0.818    1.257
-   detector delay                         ns         0.200    0.137    0.261    0.103    0.196    0.185    0.352
-   current at the trip, largest           uA         18.69    20.76    17.51    21.99    18.75    19.73    16.50
-   output mirror pole at that current     Mrad/s      1853     2649     1455     2806     1558     2518     1371
-   output pole over bandwidth                         1.79     1.99     1.68     1.92     1.64     2.06     1.72
-   VX-side pole over bandwidth                       23.03    23.03    23.03    21.01    21.01    25.05    25.05
-   overshoot at VCM input                 mV         2.124    1.636    2.569    1.460    2.324    1.877    2.906
-   error spread over the input            mV         0.000    0.000    0.000    0.000    0.000    0.000    0.000
-   cut-off after the preset, latest       ns          6.74     6.12     7.29     5.52     6.55     6.74     8.06
-   systematic offset before trim          mV         3.624    3.136    4.069    2.960    3.824    3.377    4.406
-   trim step at the output                mV         0.159    0.142    0.172    0.119    0.145    0.171    0.206
-   sampled noise, input                   uV          47.2     41.6     51.6     44.0     54.6     39.5     49.0
-   transfer noise, input                  uV          71.3     62.8     77.9     66.3     82.2     59.9     74.2
-   detector noise, input                  uV          50.0     50.0     50.0     50.4     50.4     49.7     49.7
-   noise, total                           uV          99.1     90.4    105.9     94.2    110.8     87.3    101.9
-   power                                  uW         362.8    362.8    362.8    358.4    358.5    367.1    367.2
+   beta                                             0.4773   0.4773   0.4773   0.4749   0.4749   0.4793   0.4793
+   C_out                                  pF         1.573    1.573    1.573    1.423    1.423    1.723    1.723
+   G                                      mA/V       1.548    1.778    1.424    1.748    1.364    1.838    1.516
+   loop bandwidth G beta / C_out          Mrad/s       470      540      432      584      455      511      422
+   time constant                          ns         2.128    1.853    2.314    1.714    2.196    1.956    2.371
+   VX slope at the crossing, VCM input    mV/ns      10.20     8.49    13.68    10.60    16.56     7.10    11.96
+   detector delay, VCM input              ns         1.297    1.224    1.270    0.878    0.875    1.640    1.552
+   current at the trip, largest           uA         36.34    30.17    48.73    34.26    53.92    27.53    46.39
+   MI current at OFF, VCM input           uA         16.20    12.92    23.04    17.27    30.25     9.65    19.42
+   VX at OFF, VCM input                   mV          9.38     7.24    12.65     6.97    11.43     7.44    12.80
+   output mirror pole at that current     Mrad/s      1148     1227     1290     1393     1427     1119     1228
+   output pole over bandwidth                         2.44     2.27     2.98     2.39     3.13     2.19     2.91
+   VX-side pole over bandwidth                        8.68     9.73     7.91     9.00     7.51    10.27     8.10
+   overshoot at VCM input                 mV        24.030   18.587   32.755   19.672   33.068   17.884   31.544
+   error spread over the input            mV         3.069    2.428    4.139    2.850    5.126    2.026    3.444
+   cut-off after the preset, latest       ns          8.60     8.50     8.25     7.35     7.15     9.65     9.10
+   systematic offset before trim          mV        26.710   21.267   35.435   22.352   35.748   20.564   34.224
+   trim step at the output                mV         0.482    0.512    0.452    0.469    0.394    0.561    0.488
+   sampled noise, input                   uV          46.6     41.1     50.9     43.4     53.8     39.1     48.4
+   transfer noise, input                  uV          71.4     63.0     78.0     66.4     82.3     60.0     74.4
+   detector noise, input                  uV          48.7     48.7     48.7     49.0     49.0     48.5     48.5
+   noise, total                           uV          98.2     89.6    105.1     93.2    109.8     86.5    101.2
+   power                                  uW         359.3    358.9    360.0    354.5    355.4    363.3    364.4
 
 The budgets of that run are given in the table.
 
@@ -171,53 +185,55 @@ The budgets of that run are given in the table.
      - yes
      - closes
    * - Transfer ends inside the window, latest
-     - 8.06 ns
+     - 9.65 ns
      - 10.7 ns
      - closes
    * - Output mirror pole over the loop bandwidth, least
-     - 1.64
+     - 2.19
      - 3
      - does not close
    * - Trim half-range against the offsets to cover
-     - 0.89 mV
-     - 2.72 mV
+     - 2.96 mV
+     - 9.59 mV
      - does not close
    * - Largest trim step (trim_step row)
-     - 0.206 mV
+     - 0.561 mV
      - 1 mV
      - closes
    * - Residue error after trim (residue_error row)
-     - 1.63 mV
+     - 20.07 mV
      - 2 mV
-     - closes
+     - does not close
    * - Noise, worst corner (noise row)
-     - 110.8 uV
+     - 109.8 uV
      - 150 uV
      - closes
    * - Noise against the 115 uV design target
-     - 110.8 uV
+     - 109.8 uV
      - 115 uV
      - closes
    * - Power, worst corner (power row)
-     - 367.2 uW
+     - 364.4 uW
      - 500 uW
      - closes
 
-Two budgets do not close for the plan's design. The output mirror's pole lies
-only 1.6 to 2.1 times above the loop bandwidth at the trip current, against
-the three times the plan asks for, because the mirror has no standing bias.
-The current at the trip is therefore 17 to 22 uA instead of G delta (7 uA),
-and the overshoot 1.5 to 2.9 mV instead of about 0.8 mV. And a trim that moves
-the null alone reaches the output through the overshoot only, 0.12 to
-0.21 mV a code, so its half-range is 0.89 mV against 2.72 mV needed (second
-review, case 1). The residue budget closes only because that step is small.
+Three budgets do not close. The mirror lags the control current near the
+end, so MI still carries 10 uA to 30 uA at OFF and the systematic offset is
+20.6 mV to 35.7 mV. Its spread over the corners is far beyond the reach of a
+trim that moves the null alone (0.39 mV to 0.56 mV a code), and the drift over
+temperature (14.2 mV within tt) and the spread over the input (up to 5.1 mV)
+stay after any trim, so the residue error is 20.1 mV against 2 mV. The
+output mirror's pole at the current at the trip lies 2.2 to 3.1 times above
+the loop bandwidth, against the three times the plan asks for. The study
+found offsets of 34 mV to 41 mV, drifts of 1.3 mV to 6.4 mV and spreads of
+3 mV to 11 mV for the same design (section 7.2 compares the two).
 
 5. Variants
 ===========
 
 The same model was run with the fixes of the second review, by
-``--set trim.mechanism=both`` and ``--set loop.standing_ua=42`` at commit
-9627d8d. The verdicts that change are given in the table.
+``--set trim.mechanism=both`` and, in addition, ``--set loop.standing_ua=42``
+at commit XXXXXXX. The verdicts are given in the table.
 
 .. list-table::
    :header-rows: 1
@@ -227,39 +243,46 @@ The same model was run with the fixes of the second review, by
      - Trim moves both references
      - And 42 uA standing bias in MI
    * - Output mirror pole over bandwidth, least
-     - 1.64, does not close
-     - 5.10, closes
+     - 2.19, does not close
+     - 4.68, closes
    * - Trim half-range against offsets
-     - 6.33 mV against 2.72 mV, closes
-     - 6.33 mV against 2.27 mV, closes
+     - 6.35 mV against 9.59 mV, does not close
+     - 6.35 mV against 9.18 mV, does not close
    * - Largest trim step
-     - 0.857 mV, closes
-     - 0.857 mV, closes
+     - 0.854 mV, closes
+     - 0.854 mV, closes
    * - Residue error after trim
-     - 1.955 mV, closes with 0.045 mV to spare
-     - does not close, the detector does not fire
+     - 20.2 mV, does not close
+     - 25.9 mV, does not close
+   * - Transfer ends inside the window, latest
+     - 9.65 ns, closes
+     - 10.64 ns, closes
    * - Power, worst corner
-     - 367.2 uW
-     - 399.4 uW
+     - 364.4 uW
+     - 395.9 uW
 
-With both references moved, the drift of the systematic offset over
-temperature (1.03 mV within one process) takes half of the residue budget.
-With the standing bias, the output conductance of MI and its sink at an Early
-voltage of 4 V each (21 uS) draws more than G delta at the top of the output
-range, and the detector no longer fires there, which is the independent
-review's finding R-2 (``doc/design_review.rst``). Neither variant closes every
-budget. The design that does is not chosen yet.
+Neither variant closes the residue budget, because the drift over temperature
+and the spread over the input stay after trim. With the standing bias the
+spread over the input rises to 12.1 mV, as the output conductance of MI and
+its sink (12.7 uS at 6.62 V) changes the current with the output level. The
+detector fires at every input and corner with the standing bias, unlike the
+plan's design (the independent review's finding R-2), because G times the
+measured null (10.5 uA at tt) now exceeds what that conductance draws at the
+top of the output range (3.8 uA).
 
 6. Planted mirror fault
 =======================
 
 With MI doubled in W and the clean design's trim, the model moves the output
-offset by 5.4 mV to 10.8 mV over the corners for the plan's design, and more
-with a standing bias. The residue row at the seven corners will therefore
-catch the fault, and it is not expected to stand as a listed miss (DR-7).
+offset by 50.6 mV to 108.9 mV over the corners, and more with a standing bias.
+The residue row at the seven corners will therefore catch the fault, and it is
+not expected to stand as a listed miss (DR-7).
 
-7. Model against the ideal-VCCS bench
-=====================================
+7. Model against simulation
+===========================
+
+7.1 Ideal-VCCS bench
+--------------------
 
 ``benches/ideal_vccs.sp`` is the stage with ideal switches, an ideal source of
 G = 3 mA/V controlled by VCM + delta - VX with 200 kohm of output resistance
@@ -295,3 +318,164 @@ with the same sign. The table gives both from the runs at commit 9627d8d.
      - ns
 
 The remaining differences of about 1 uV come from the bench's 1 ohm switches.
+
+7.2 Model against the transistor-level study
+--------------------------------------------
+
+The transistor-level study built candidate A as ``core_a_best`` (run r17 of
+its attempts), with the detector ``dzcd_pre`` and a 0.5 uA keeper on its
+dynamic node. The study's files are outside the repository. The values the
+model takes from it are given in the table, at tt and 27 C unless a range over
+the corners is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 26 34
+
+   * - Value
+     - Measured
+     - Run
+   * - Cp at VX, from 1/beta = 2.095
+     - 0.095 pF
+     - error against final VX, 12 inputs of r17
+   * - Top-plate charge, error at zero final VX
+     - 2.68 mV
+     - the same fit
+   * - Tail current
+     - 156 uA
+     - operating point
+   * - Control current into M32 against VX
+     - 0.682 to 0.919 uA/mV (0.774)
+     - open-loop null run
+   * - Null of the control block at VX
+     - 4.11 to 14.13 mV (6.82)
+     - open-loop null run
+   * - Id/gm of M32 at 6.9 uA
+     - 60.9 mV
+     - mirror node run
+   * - Node M with N, MI and the switches
+     - 260 fF
+     - mirror node run
+   * - Early voltage of MI at 14.2 uA, VOUT 0.3 V to 0.95 V
+     - 6.62 V
+     - mirror node run
+   * - VSG of M32 at 6.9 uA
+     - 0.431 V
+     - mirror node run
+   * - Node DX, and Id/gm of M30 at 78 uA
+     - 146 fF, 131 mV
+     - mirror node run, operating point
+   * - MI's charge after OFF over its current at OFF
+     - 0.484 ns
+     - r17 waveforms
+   * - Detector overshoot against slope
+     - seven corners
+     - the detector study, section 3.4
+
+The runs are scratch scripts of the study, run with ngspice 45 on one thread
+and the kit's corner sections. r17 is ``python3 attempts.py r17 CORNER``, and
+its waveforms were re-run by ``python3 slope.py tt tt_cold tt_hot``, which gave
+the same errors within 0.01 mV. The operating point is ``core_a_best`` in PHI1
+(``python3 op_pair.py CORNERS``). The open-loop null run is the study's
+open-loop bench on r17 with S1 held open and VOUT driven so that VX rises at
+4.4 mV/ns (``python3 null_temp.py CORNERS``). The null is VX where the control
+current (MR's less M31's) crosses zero, and the slope is fitted within 5 mV of
+VCM. The mirror node run holds the devices on node M and DX in their PHI2
+states, with the pair on an ideal 156 uA tail and GR set so that MI carries the
+current at which r17 ends with VOUT at VCM. It takes the node admittances at
+100 MHz and sweeps VOUT (``python3 mirror_node.py tt=14.17 ...``). At -40 C and
+85 C, Id/gm of M32 at the current at which r17 ends there is 50.6 mV and 76.3
+mV, within 7 % of the temperature law of the model. Node M stays within 250 fF
+to 272 fF over the corners, and MI's Early voltage ranges from 5.3 V to 7.5 V.
+
+The model was compared with r17 at the VCM input, for the current where the
+transfer ends, the overshoot at VX and the drift of the offset with VREFT at
+VCM. ``tests/test_model_study.py`` requires each within 25 %, and holds the two
+that miss as listed misses. The figures are given in the table, the model's
+from the design of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 12 18
+
+   * - Figure, VCM input
+     - Model
+     - Study
+     - Difference
+     - Verdict
+   * - MI current at OFF, tt
+     - 16.20 uA
+     - 14.17 uA
+     - +14 %
+     - within 25 %
+   * - VX at OFF, tt
+     - 9.38 mV
+     - 13.73 mV
+     - -32 %
+     - listed miss
+   * - Error at 85 C less that at -40 C, tt
+     - 14.17 mV
+     - 6.37 mV
+     - +122 %
+     - listed miss
+
+The study takes MI's current as its average over the 0.2 ns before OFF and the
+model takes it at OFF. The figures behind the two misses, from the r17
+waveforms and a re-run of r17 with the control block's currents probed
+(``python3 loop_null.py tt_cold tt tt_hot``), are given in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity, model and study
+     - tt -40 C
+     - tt 27 C
+     - tt 85 C
+   * - VX slope at the crossing, mV/ns
+     - 8.49, 16.22
+     - 10.20, 14.61
+     - 13.68, 15.26
+   * - M32 at the crossing, uA
+     - 13.6, 26.9
+     - 16.4, 26.0
+     - 22.0, 24.4
+   * - Crossing to OFF, ns
+     - 1.22, 1.47
+     - 1.30, 1.64
+     - 1.27, 1.66
+   * - VX at OFF, mV
+     - 7.24, 13.03
+     - 9.38, 13.73
+     - 12.65, 15.95
+   * - Null at VX, open loop and closed loop, mV
+     - 4.81, 5.65
+     - 6.82, 7.04
+     - 12.19, 11.89
+
+The overshoot misses because the model reaches the crossing too slowly and its
+detector fires too early. In the closed loop the control current rises 0.99 uA
+per mV of VX at tt between 2 uA and 30 uA, against the 0.774 uA/mV of the
+open-loop figure, which is taken with the control current at 1.4 uA to 9 uA,
+where the output conductance at N (about 22 uS) takes a larger share of it.
+With its keeper and on a slowing ramp the detector takes 1.64 ns from the
+crossing to OFF, against the 1.30 ns of its ramp table. With both taken from
+the closed loop in place of the measured block values, as a check, the model
+gives 13.58 mV at OFF and 13.71 uA. The missing terms are the rise of the
+control block's transconductance with M32's current and the detector's delay
+on a slowing ramp with its keeper. The ramp table is still the better
+detector model than the plan's delay law, whose 0.20 ns at tt gives 1.9 mV at
+OFF and 30 uA.
+
+The drift misses because the model's error follows the control block's null,
+which moves 7.4 mV at VX from -40 C to 85 C in open loop and 6.2 mV in the
+study's closed loop. The model's error rises 1.4 mV per mV of null, as the
+study's does when its null is moved at tt (9.0 mV for 6.5 mV, attempts
+r17d2). In the study, though, M32 reaches the crossing with 24 uA to 27 uA at
+all three temperatures and VX at OFF rises only 2.9 mV. In the model that
+current rises from 13.6 uA to 22.0 uA. Held at the tt null, the model drifts
+4.0 mV. Neither Id/gm of M32 taken at each temperature, nor its rise with
+current (a fit to Id/gm from 2.4 uA to 25 uA), nor the closed-loop control
+block and detector delay brings the drift within 25 % (14.2 mV, 16.8 mV and
+17.5 mV). The term that holds the current at the crossing over temperature in
+the transistor-level loop is not identified.

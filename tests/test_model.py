@@ -21,15 +21,15 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 # hand point at ss and 85 C with the wcs capacitors: C1 1.32 pF, C2 1.1 pF, Cp 0.2 pF, load 0.99 pF,
-# wiring 0.1 pF, gm/Id 20 at 27 C with 50 uA a side, k = 3, 30 uA standing in MI and in the sink at 5 V
+# wiring 0.1 pF, 0.5 uA/mV into M32 with k = 3, 30 uA standing in MI and in the sink at 5 V
 FACTORS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 SS_HOT = design.Corner("ss_hot", "ss", 85.0, "wcs")
 UT_HOT = BOLTZMANN * 358.15 / CHARGE
+UT_ROOM = BOLTZMANN * 300.15 / CHARGE
 BETA_HOT = 1.1 / (1.32 + 1.1 + 0.2)
 C_OUT_HOT = (0.99 + 1.1 * (1.32 + 0.2) / 2.62 + 0.1) * 1e-12
-G_HOT = 20 * 300.15 / 358.15 * 50e-6 * 3
+G_HOT = 0.5e-3 * 3
 TAU_HOT = C_OUT_HOT / (G_HOT * BETA_HOT + (30e-6 + 30e-6) / 5.0)
-DELAY_HOT = 0.3e-9 * (358.15 / 300.15) ** 1.5
 
 
 @pytest.fixture(scope="module")
@@ -202,6 +202,59 @@ def test_output_mirror_pole_by_hand():
     assert math.isinf(physics.output_mirror_pole(dataclasses.replace(loop, mirror_gate=0.0), np.array([20e-6]))[0])
 
 
+def test_detector_delay_by_hand():
+    detector = physics.Detector((1e6, 5e6, 10e6), (0.5e-3, 4e-3, 12e-3))
+    # 3 mV/ns: 2.25 mV over 3 mV/ns; at the points; below and above the table the end delays are held
+    found = detector.delay(np.array([3e6, 5e6, 10e6, 0.5e6, 20e6, -1e6]))
+    assert found == near([0.75e-9, 0.8e-9, 1.2e-9, 0.5e-9, 1.2e-9, 0.5e-9], rel=1e-9)
+
+
+def test_detector_table_sets_the_trip_by_slope():
+    # 320 uA into 1.5 pF: VX rises at 106.67 mV/ns, where the table gives 5 mV + 0.50877 x 145 mV of overshoot;
+    # MI stops 0.1 ns after OFF, and the slew holds to VX = 108.6 mV
+    detector = physics.Detector((1e7, 2e8), (5e-3, 150e-3))
+    loop = physics.Loop(3.5e-3, 0.5, 1.5e-12, 0.2, 0.0, 0.0, slew_current=320e-6, detector=detector, switch_off=0.1e-9)
+    runs = physics.step_transfer(loop, np.array([0.0]))
+    ramp = 320e-6 / 1.5e-12
+    slope = 0.5 * ramp
+    overshoot = 5e-3 + (slope - 1e7) / 1.9e8 * 145e-3
+    assert runs.trip_slope[0] == near(slope, rel=1e-6)
+    assert runs.delay[0] == near(overshoot / slope, rel=1e-6)
+    assert runs.off_vx[0] == near(overshoot, rel=1e-3)
+    assert runs.off_current[0] == near(320e-6, rel=1e-9)
+    assert runs.overshoot[0] == near(ramp * (overshoot / slope + 0.1e-9), rel=1e-3)
+
+
+def test_early_voltage_slows_the_ramp_by_hand():
+    # dv/dt = (I / C)(1 - (v - 0.1 V) / 2 V) from -0.6 V: the output reaches 0 V after (C VA / I) ln(2.7 / 2.1)
+    loop = physics.Loop(3.5e-3, 0.5, 1.5e-12, 0.2, 0.0, 0.2e-9, slew_current=320e-6, early_v=2.0, early_reference=0.1)
+    runs = physics.step_transfer(loop, np.array([0.0]))
+    assert runs.trip_time[0] == near(1.5e-12 * 2.0 / 320e-6 * math.log(2.7 / 2.1), rel=2e-3)
+    assert runs.trip_current[0] == near(320e-6 * 1.05, rel=2e-3)
+
+
+def test_a_settled_start_has_no_mirror_lag():
+    # M32 and the VX-side pole start at the slew current, so the ramp is 320 uA into 1.5 pF from the start
+    loop = physics.Loop(3.5e-3, 0.5, 1.5e-12, 0.2, 0.0, 0.2e-9, slew_current=320e-6, vx_pole=2e9,
+                        mirror_gate=1.5e-12, mirror_ratio=2.0, diode_start=160e-6)
+    assert physics.step_transfer(loop, np.array([0.0])).trip_time[0] == near(0.6 * 1.5e-12 / 320e-6, rel=1e-3)
+
+
+def test_reversed_current_turns_the_mirror_off_by_hand():
+    # VX stays above the null, so 20 uA of reversed current (10 uA at M32) meets M32's 10 uA:
+    # dI/dt = I (-c - I) / (n UT Cg) gives M32 a charge of n UT Cg ln(1 + I0 / c), which MI doubles.
+    # The mirror's time constant is 0.5 ns, so the steps are cut to 0.17 ps.
+    loop = physics.Loop(1e-3, 0.5, 1.5e-12, 0.0, 10.0, 0.0, slew_current=20e-6, mirror_gate=100e-15,
+                        mirror_ratio=2.0, thermal_voltage=0.025, slope_factor=2.0, diode_start=10e-6, window=10e-9)
+    runs = physics.step_transfer(loop, np.array([-0.7]), steps=60000)
+    charge = 2 * 0.05 * 100e-15 * math.log(2.0)
+    assert runs.error[0] - 0.1 == near(charge / 1.5e-12, rel=3e-3)
+
+    # neither M32 nor MI reverses without a gate node
+    unmirrored = physics.step_transfer(dataclasses.replace(loop, mirror_gate=0.0), np.array([-0.7]))
+    assert unmirrored.error[0] == near(0.1, rel=1e-12)
+
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
@@ -268,15 +321,22 @@ def test_loop_at_a_corner_by_hand(hand_point):
     assert loop.beta == near(BETA_HOT, rel=1e-9)
     assert loop.c_out == near(C_OUT_HOT, rel=1e-9)
     assert loop.transconductance == near(G_HOT, rel=1e-9)
-    assert loop.delay == near(DELAY_HOT, rel=1e-9)
     assert loop.slew_current == near(3 * 100e-6, rel=1e-9)
-    assert loop.vx_pole == near(60e-6 / (1.4 * UT_HOT) / 80e-15, rel=1e-9)
+    # M30's Id/gm of 100 mV at 27 C scaled to 85 C
+    assert loop.vx_pole == near(60e-6 / (0.1 * 358.15 / 300.15) / 80e-15, rel=1e-9)
     assert (loop.null, loop.trip, loop.preset, loop.window) == near((3e-3, 0.0, -0.6, 10e-9))
     assert (loop.mirror_gate, loop.mirror_ratio) == near((120e-15, 3.0))
-    assert (loop.thermal_voltage, loop.slope_factor) == near((UT_HOT, 1.4), rel=1e-9)
+    # 40 mV of Id/gm at 27 C is n UT with n = 40 mV / UT at 27 C
+    assert (loop.thermal_voltage, loop.slope_factor) == near((UT_HOT, 0.04 / UT_ROOM), rel=1e-9)
     # 30 uA in MI, a third of it in M32, the sink matched to MI; MI and the sink at 5 V each
     assert (loop.diode_bias, loop.sink) == near((10e-6, 30e-6))
     assert (loop.output_conductance, loop.balance) == near((60e-6 / 5.0, 0.0))
+    # MI sees M32's drain voltage at 1.2 V - 0.6 V - 0.5 V from VCM; M32 starts at its bias and the tail
+    assert (loop.early_v, loop.early_reference) == near((5.0, 0.1), rel=1e-9)
+    assert loop.diode_start == near(110e-6, rel=1e-9)
+    assert loop.switch_off == near(0.1e-9, rel=1e-9)
+    assert loop.detector.slopes == near((1e6, 1e7), rel=1e-9)
+    assert loop.detector.overshoots == near((0.4e-3, 6e-3), rel=1e-9)
 
 
 def test_loop_with_mi_doubled_by_hand(hand_point):
@@ -287,13 +347,29 @@ def test_loop_with_mi_doubled_by_hand(hand_point):
     assert (loop.mirror_gate, loop.mirror_ratio) == near((120e-15 * 7 / 4, 6.0))
     assert (loop.diode_bias, loop.sink) == near((10e-6, 30e-6))
     assert loop.output_conductance == near((60e-6 + 30e-6) / 5.0)
+    assert loop.diode_start == near(110e-6, rel=1e-9)
+
+
+def test_loop_refuses_a_corner_the_design_does_not_give(hand_point):
+    with pytest.raises(design.ModelError, match="no ccb.gain_ua_mv for corner ff_cold"):
+        budget.make_loop(hand_point, design.Corner("ff_cold", "ff", -40.0, "bcs"), FACTORS)
+    without_null = {key: value for key, value in hand_point.items() if key != "ccb.null_mv.ss_hot"}
+    with pytest.raises(design.ModelError, match="no ccb.null_mv for corner ss_hot"):
+        budget.make_loop(without_null, SS_HOT, FACTORS)
+    without_detector = {key: value for key, value in hand_point.items() if key != "detector.overshoot_mv.ss_hot"}
+    with pytest.raises(design.ModelError, match="no detector.overshoot_mv for corner ss_hot"):
+        budget.make_loop(without_detector, SS_HOT, FACTORS)
 
 
 def test_trim_step_by_hand(hand_point):
-    found = budget.trim_step_at_output(hand_point, SS_HOT, FACTORS, 0.4e-3)
-    assert found == near(0.4e-3 / BETA_HOT * (1 - math.exp(-DELAY_HOT / TAU_HOT)), rel=1e-9)
+    found = budget.trim_step_at_output(hand_point, SS_HOT, FACTORS, 0.4e-3, 0.5e-9)
+    assert found == near(0.4e-3 / BETA_HOT * (1 - math.exp(-0.5e-9 / TAU_HOT)), rel=1e-9)
     both = budget.with_changes(hand_point, trim__mechanism="both")
-    assert budget.trim_step_at_output(both, SS_HOT, FACTORS, 0.4e-3) == near(0.4e-3 / BETA_HOT, rel=1e-9)
+    assert budget.trim_step_at_output(both, SS_HOT, FACTORS, 0.4e-3, 0.5e-9) == near(0.4e-3 / BETA_HOT, rel=1e-9)
+
+    # no trip at the VCM input: the null-only step is unbounded, the whole step stands
+    assert math.isinf(budget.trim_step_at_output(hand_point, SS_HOT, FACTORS, 0.4e-3, math.nan))
+    assert budget.trim_step_at_output(both, SS_HOT, FACTORS, 0.4e-3, math.nan) == near(0.4e-3 / BETA_HOT, rel=1e-9)
 
 
 def test_code_step_is_set_at_tt(hand_point):
@@ -325,11 +401,19 @@ def _transfers(order, tripped=None):
     trip_time[~tripped] = np.nan
     trip_current[~tripped] = np.nan
     return physics.Transfers(budget.residues(), tripped, trip_time, trip_current,
-                             np.linspace(1e-3, 2.2e-3, 13)[order], np.linspace(2.0e-3, 2.06e-3, 13)[order])
+                             np.linspace(1e-3, 2.2e-3, 13)[order], np.linspace(2.0e-3, 2.06e-3, 13)[order],
+                             np.linspace(5e6, 11e6, 13)[order], np.linspace(1.0e-9, 1.6e-9, 13)[order],
+                             np.linspace(8e-6, 14e-6, 13)[order], np.linspace(4e-3, 6.4e-3, 13)[order])
 
 
-@pytest.mark.parametrize("order, overshoot", [(slice(None), 2.2e-3), (slice(None, None, -1), 1.0e-3)])
-def test_corner_figures_by_hand(hand_point, monkeypatch, order, overshoot):
+# the VCM input's figures in each order: overshoot, delay, slope, current and VX at OFF
+FORWARD = (2.2e-3, 1.6e-9, 11e6, 14e-6, 6.4e-3)
+BACKWARD = (1.0e-3, 1.0e-9, 5e6, 8e-6, 4e-3)
+
+
+@pytest.mark.parametrize("order, middle", [(slice(None), FORWARD), (slice(None, None, -1), BACKWARD)])
+def test_corner_figures_by_hand(hand_point, monkeypatch, order, middle):
+    overshoot, delay, slope, off_current, off_vx = middle
     monkeypatch.setattr(physics, "step_transfer", lambda loop, ideal: _transfers(order))
     found = budget.evaluate(hand_point, SS_HOT, FACTORS, 0.4e-3)
 
@@ -337,18 +421,19 @@ def test_corner_figures_by_hand(hand_point, monkeypatch, order, overshoot):
     assert (found.beta, found.c_out, found.transconductance) == near((BETA_HOT, C_OUT_HOT, G_HOT), rel=1e-9)
     assert found.tau == near(TAU_HOT, rel=1e-9)
     assert found.bandwidth == near(1 / TAU_HOT, rel=1e-9)
-    assert found.delay == near(DELAY_HOT, rel=1e-9)
-    assert found.vx_pole == near(60e-6 / (1.4 * UT_HOT) / 80e-15, rel=1e-9)
+    assert found.vx_pole == near(60e-6 / (0.1 * 358.15 / 300.15) / 80e-15, rel=1e-9)
 
-    # transfer
+    # transfer; the latest cut is 5 ns + 1.6 ns + 0.1 ns in either order
+    assert (found.delay, found.trip_slope, found.off_current, found.off_vx) == near(
+        (delay, slope, off_current, off_vx), rel=1e-9)
     assert found.trip_current == near(22e-6, rel=1e-9)
-    assert found.output_pole == near((10e-6 + 22e-6 / 3) / (1.4 * UT_HOT) / 120e-15, rel=1e-9)
+    assert found.output_pole == near((10e-6 + 22e-6 / 3) / (0.04 / UT_ROOM * UT_HOT) / 120e-15, rel=1e-9)
     assert found.overshoot == near(overshoot, rel=1e-9)
     assert found.overshoot_spread == near(0.06e-3, rel=1e-6)
-    assert found.settling == near(5e-9 + DELAY_HOT, rel=1e-9)
+    assert found.settling == near(6.7e-9, rel=1e-9)
     assert found.tripped
     assert found.systematic == near(overshoot + 1.4e-3, rel=1e-9)
-    assert found.trim_step == near(0.4e-3 / BETA_HOT * (1 - math.exp(-DELAY_HOT / TAU_HOT)), rel=1e-9)
+    assert found.trim_step == near(0.4e-3 / BETA_HOT * (1 - math.exp(-(delay + 0.1e-9) / TAU_HOT)), rel=1e-9)
 
     # noise, input-referred through the gain of 2.42 / 1.1
     sampled = math.sqrt(BOLTZMANN * 358.15 * 2.62e-12) / 2.42e-12
@@ -376,16 +461,17 @@ def test_corner_figures_when_inputs_do_not_trip(hand_point, monkeypatch):
     monkeypatch.setattr(physics, "step_transfer", lambda loop, ideal: _transfers(slice(None), np.full(13, False)))
     found = budget.evaluate(hand_point, SS_HOT, FACTORS, 0.4e-3)
     assert math.isnan(found.trip_current)
-    assert found.output_pole == near(10e-6 / (1.4 * UT_HOT) / 120e-15, rel=1e-9)
+    assert found.output_pole == near(10e-6 / (0.04 / UT_ROOM * UT_HOT) / 120e-15, rel=1e-9)
 
 
 def test_faulted_mirror_takes_the_largest_shift(hand_point, monkeypatch):
-    # the clean loop (k = 3) and MI doubled (k = 6) at two corners; the second does not trip when doubled
+    # the clean loop (k = 3) and MI doubled (k = 6) at two corners; the second (ss_hot, its null at 3 mV)
+    # does not trip when doubled
     errors = {3.0: np.array([1.0e-3, 2.0e-3, 3.0e-3]), 6.0: np.array([1.5e-3, 1.0e-3, 3.2e-3])}
     tt = design.Corner("tt", "tt", 27.0, "typ")
 
     def stepped(loop, ideal):
-        tripped = np.full(3, loop.mirror_ratio == 3.0 or loop.delay < 0.28e-9)
+        tripped = np.full(3, loop.mirror_ratio == 3.0 or loop.null < 2.5e-3)
         return physics.Transfers(ideal[:3], tripped, *([np.zeros(3)] * 3), errors[loop.mirror_ratio])
 
     monkeypatch.setattr(physics, "step_transfer", stepped)
@@ -451,6 +537,16 @@ def test_with_changes_replaces_only_design_values(hand_point):
 # Inputs
 # ----------------------------------------------------------------------------
 
+def _toml_value(entry):
+    if isinstance(entry, dict):
+        return "{" + ", ".join(f"{inner} = {_toml_value(value)}" for inner, value in entry.items()) + "}"
+    if isinstance(entry, list):
+        return "[" + ", ".join(_toml_value(value) for value in entry) + "]"
+    if isinstance(entry, str):
+        return f'"{entry}"'
+    return repr(entry)
+
+
 def _design_with(tmp_path, key, value):
     table_ = tomllib.loads(design.DESIGN.read_text())
     section, name = key.split(".")
@@ -459,11 +555,7 @@ def _design_with(tmp_path, key, value):
     for section_name, entries in table_.items():
         lines.append(f"[{section_name}]")
         for name_, entry in entries.items():
-            if isinstance(entry, dict):
-                entry = "{" + ", ".join(f"{inner} = {number}" for inner, number in entry.items()) + "}"
-            elif isinstance(entry, str):
-                entry = f'"{entry}"'
-            lines.append(f"{name_} = {entry}")
+            lines.append(f"{name_} = {_toml_value(entry)}")
     path = tmp_path / "design.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -478,17 +570,17 @@ INPUT_RANGES = {
     "capacitors.wiring_pf":          (0.0, 5.0),
     "loop.k":                        (0.5, 20.0),
     "loop.tail_ua":                  (1.0, 2000.0),
-    "loop.gm_over_id":               (1.0, 30.0),
-    "loop.slope_factor":             (1.0, 2.0),
-    "loop.delta_mv":                 (0.01, 50.0),
     "loop.standing_ua":              (0.0, 500.0),
     "loop.early_v":                  (0.1, 100.0),
+    "loop.mirror_vsg_v":             (0.05, 1.2),
     "loop.mirror_gate_ff":           (1.0, 5000.0),
+    "loop.mirror_id_over_gm_mv":     (10.0, 500.0),
     "loop.vx_mirror_gate_ff":        (1.0, 5000.0),
     "loop.vx_mirror_bias_ua":        (0.1, 2000.0),
+    "loop.vx_mirror_id_over_gm_mv":  (10.0, 500.0),
+    "loop.switch_off_ns":            (0.0, 5.0),
     "loop.gamma":                    (0.3, 2.0),
     "loop.mirror_gm_ratio":          (0.0, 5.0),
-    "detector.delay_temp_exponent":  (0.0, 3.0),
     "detector.noise_uv_at_vx":       (0.0, 1000.0),
     "timing.transfer_window_ns":     (1.0, 100.0),
     "timing.period_ns":              (1.0, 1000.0),
@@ -504,6 +596,12 @@ INPUT_RANGES = {
     "power.detector_uw":             (0.0, 10000.0),
     "power.strings_uw":              (0.0, 10000.0),
     "targets.noise_uv":              (1.0, 10000.0),
+}
+
+# accepted range of each value given by corner
+CORNER_RANGES = {
+    "ccb.null_mv":     (-50.0, 50.0),
+    "ccb.gain_ua_mv":  (0.01, 100.0),
 }
 
 
@@ -527,27 +625,89 @@ def test_each_input_limit(tmp_path, key):
 def test_design_file_holds_exactly_the_model_inputs():
     table_ = tomllib.loads(design.DESIGN.read_text())
     given = {f"{section}.{name}" for section, entries in table_.items() for name in entries}
-    assert given == set(design.RANGES) | {"detector.delay_ns", "trim.mechanism"}
+    assert given == set(design.RANGES) | set(CORNER_RANGES) | {
+        "detector.slopes_mv_ns", "detector.overshoot_mv", "trim.mechanism"}
+    assert design.CORNER_TABLES == CORNER_RANGES
 
 
-@pytest.mark.parametrize("delays, problem", [({"tt": 0.2, "ff": 0.15, "ss": 5.000001}, "delay_ns.ss = 5.000001 is outside"),
-                                             ({"tt": 0.2, "ff": 0.000999, "ss": 0.27}, "delay_ns.ff = 0.000999 is outside"),
-                                             ({"tt": 0.2, "ff": 0.15}, "each of tt, ff, ss")])
-def test_delay_inputs(tmp_path, delays, problem):
+def _with_entry(tmp_path, key, corner, value):
+    table_ = tomllib.loads(design.DESIGN.read_text())
+    section, name = key.split(".")
+    table_[section][name][corner] = value
+    return _design_with(tmp_path, key, table_[section][name])
+
+
+@pytest.mark.parametrize("key", sorted(CORNER_RANGES))
+def test_each_corner_value_limit(tmp_path, key):
+    low, high = CORNER_RANGES[key]
+    for value in (low - max(abs(low) * 1e-6, 1e-9), high + high * 1e-6):
+        with pytest.raises(design.ModelError, match=rf"{key.replace('.', '[.]')}[.]ss_hot = .* is outside"):
+            design.load_design(_with_entry(tmp_path, key, "ss_hot", value))
+    for value in (low, high):
+        assert design.load_design(_with_entry(tmp_path, key, "ss_hot", value))[f"{key}.ss_hot"] == value
+
+
+@pytest.mark.parametrize("key", sorted(CORNER_RANGES))
+def test_corner_values_must_be_numbers_in_a_table(tmp_path, key):
+    with pytest.raises(design.ModelError, match=rf"{key.replace('.', '[.]')}[.]tt = '6' is not a number"):
+        design.load_design(_with_entry(tmp_path, key, "tt", "6"))
+    for garbled in (3.0, {}):
+        with pytest.raises(design.ModelError, match=f"{key} must give a value for each corner"):
+            design.load_design(_design_with(tmp_path, key, garbled))
+
+
+def test_tables_must_name_the_same_corners(tmp_path):
+    table_ = tomllib.loads(design.DESIGN.read_text())
+    gains = {name: value for name, value in table_["ccb"]["gain_ua_mv"].items() if name != "ff_hot"}
+    with pytest.raises(design.ModelError, match=r"ccb.gain_ua_mv and ccb.null_mv name different corners \(ff_hot\)"):
+        design.load_design(_design_with(tmp_path, "ccb.gain_ua_mv", gains))
+    overshoots = dict(table_["detector"]["overshoot_mv"], ff_typ=[1.0] * 8)
+    with pytest.raises(design.ModelError, match=r"detector.overshoot_mv and ccb.null_mv name different corners \(ff_typ\)"):
+        design.load_design(_design_with(tmp_path, "detector.overshoot_mv", overshoots))
+
+
+@pytest.mark.parametrize("slopes, problem", [
+    ([0.00999, 2, 5, 7, 10, 20, 50, 100], r"slopes_mv_ns\[0\] = 0.00999 is outside"),
+    ([1, 2, 5, 7, 10, 20, 50, 10000.01], r"slopes_mv_ns\[7\] = 10000.01 is outside"),
+    ([1, 2, 5, 7, 7, 20, 50, 100], "does not rise"),
+    ([1, 2, 7, 5, 10, 20, 50, 100], "does not rise"),
+    ([1, 2, 5, 7, 10, 20, 50, "100"], r"slopes_mv_ns\[7\] = '100' is not a number"),
+    ([1], "two slopes or more"),
+    (5, "two slopes or more"),
+])
+def test_detector_slopes(tmp_path, slopes, problem):
     with pytest.raises(design.ModelError, match=problem):
-        design.load_design(_design_with(tmp_path, "detector.delay_ns", delays))
+        design.load_design(_design_with(tmp_path, "detector.slopes_mv_ns", slopes))
 
 
-def test_delay_limits_are_accepted(tmp_path):
-    for delays in ({"tt": 0.001, "ff": 0.001, "ss": 0.001}, {"tt": 5.0, "ff": 5.0, "ss": 5.0}):
-        loaded = design.load_design(_design_with(tmp_path, "detector.delay_ns", delays))
-        assert loaded["detector.delay_ns.ss"] == delays["ss"]
+def test_detector_slope_limits_are_accepted(tmp_path):
+    slopes = [0.01, 2, 5, 7, 10, 20, 50, 10000]
+    assert design.load_design(_design_with(tmp_path, "detector.slopes_mv_ns", slopes))["detector.slopes_mv_ns"] == tuple(slopes)
 
 
-def test_delay_must_be_a_number(tmp_path):
+@pytest.mark.parametrize("values, problem", [
+    ([-0.000001, 1.55, 5.24, 8.21, 12.95, 26.86, 54.29, 86.67], r"overshoot_mv.tt\[0\] = -1e-06 is outside"),
+    ([0.66, 1.55, 5.24, 8.21, 12.95, 26.86, 54.29, 1000.001], r"overshoot_mv.tt\[7\] = 1000.001 is outside"),
+    ([0.66, 1.55, 5.24, 8.21, 12.95, 26.86, 54.29], "must list 8 overshoots"),
+    ([0.66, 1.55, 5.24, 8.21, 12.95, 26.86, 54.29, "86.67"], r"overshoot_mv.tt\[7\] = '86.67' is not a number"),
+    (0.66, "must list 8 overshoots"),
+])
+def test_detector_overshoots(tmp_path, values, problem):
+    with pytest.raises(design.ModelError, match=problem):
+        design.load_design(_with_entry(tmp_path, "detector.overshoot_mv", "tt", values))
+
+
+def test_detector_overshoot_limits_are_accepted(tmp_path):
+    values = [0.0, 1.55, 5.24, 8.21, 12.95, 26.86, 54.29, 1000.0]
+    loaded = design.load_design(_with_entry(tmp_path, "detector.overshoot_mv", "tt", values))
+    assert loaded["detector.overshoot_mv.tt"] == tuple(values)
+
+
+def test_missing_detector_table(tmp_path):
+    text = design.DESIGN.read_text()
     path = tmp_path / "design.toml"
-    path.write_text(design.DESIGN.read_text().replace("ss = 0.27", 'ss = "0.27"'))
-    with pytest.raises(design.ModelError, match="delay_ns.ss = '0.27' is not a number"):
+    path.write_text(text[:text.index("[detector.overshoot_mv]")] + text[text.index("[timing]"):])
+    with pytest.raises(design.ModelError, match="detector.overshoot_mv must give a value for each corner"):
         design.load_design(path)
 
 
@@ -654,7 +814,7 @@ def test_each_budget_fails_only_past_its_bound(failing, changes):
 def test_table_prints_the_figures_by_hand(monkeypatch, capsys):
     first = corner_figures(
         "tt", beta=0.5, c_out=1.5e-12, transconductance=3e-3, bandwidth=1e9, tau=1e-9, delay=0.2e-9,
-        trip_current=20e-6, output_pole=3e9, vx_pole=20e9, overshoot=2e-3, overshoot_spread=0.01e-3,
+        trip_slope=7e6, off_current=12e-6, off_vx=5e-3, trip_current=20e-6, output_pole=3e9, vx_pole=20e9, overshoot=2e-3, overshoot_spread=0.01e-3,
         settling=6.5e-9, systematic=3.5e-3, trim_step=0.15e-3, sampled_noise=45e-6, transfer_noise=70e-6,
         detector_noise=50e-6, noise=97e-6, power=360e-6)
     second = dataclasses.replace(first, corner=design.Corner("ss_hot", "ss", 85.0, "wcs"), bandwidth=0.8e9,
@@ -670,7 +830,9 @@ def test_table_prints_the_figures_by_hand(monkeypatch, capsys):
     expected = {
         "beta": ["0.5000", "0.5000"], "C_out": ["pF", "1.500", "1.500"], "G": ["mA/V", "3.000", "3.000"],
         "loop bandwidth G beta / C_out": ["Mrad/s", "1000", "800"], "time constant": ["ns", "1.000", "1.000"],
-        "detector delay": ["ns", "0.200", "0.200"], "current at the trip, largest": ["uA", "20.00", "-"],
+        "VX slope at the crossing, VCM input": ["mV/ns", "7.00", "7.00"],
+        "detector delay, VCM input": ["ns", "0.200", "0.200"], "current at the trip, largest": ["uA", "20.00", "-"],
+        "MI current at OFF, VCM input": ["uA", "12.00", "12.00"], "VX at OFF, VCM input": ["mV", "5.00", "5.00"],
         "output mirror pole at that current": ["Mrad/s", "3000", "2000"],
         "output pole over bandwidth": ["3.00", "2.50"], "VX-side pole over bandwidth": ["20.00", "25.00"],
         "overshoot at VCM input": ["mV", "2.000", "2.000"], "error spread over the input": ["mV", "0.010", "0.010"],
@@ -692,8 +854,8 @@ def test_table_prints_the_figures_by_hand(monkeypatch, capsys):
 
 
 @pytest.fixture(scope="module")
-def plan_run():
-    """The design table of the plan's design, with the budget and mirror shifts it printed."""
+def design_run():
+    """The design table of the design file, with the budget and mirror shifts it printed."""
     kept = {}
 
     def keep(function, name):
@@ -710,47 +872,62 @@ def plan_run():
     return code, printed.getvalue(), kept["budget"], kept["shifts"]
 
 
-def test_plan_table_prints_each_budget(plan_run):
-    code, printed, _, _ = plan_run
+def test_design_table_prints_each_budget(design_run):
+    code, printed, _, _ = design_run
     assert code == 0
     assert "trim half-range against offsets to cover" in printed and "DOES NOT CLOSE" in printed
     assert printed.count("caught") == 7 and "NOT CAUGHT" not in printed
 
 
-def test_corners_follow_the_kit_and_temperature(plan_run):
-    by_name = {item.corner.name: item for item in plan_run[2].corners}
+def test_corners_follow_the_kit_and_temperature(design_run):
+    by_name = {item.corner.name: item for item in design_run[2].corners}
     assert by_name["ff_cold"].c_out < by_name["tt"].c_out < by_name["ss_hot"].c_out
+    # the control block's measured 0.889, 0.774 and 0.712 uA/mV into M32
     assert by_name["tt_cold"].transconductance > by_name["tt"].transconductance > by_name["tt_hot"].transconductance
     assert by_name["ss_hot"].delay > by_name["tt"].delay > by_name["ff_cold"].delay
 
 
-def test_plan_trim_reaches_only_the_overshoot_share(plan_run):
-    # second review, case 1: (delta / beta)(1 - exp(-td / tau)) of the step reaches the output
-    planned = plan_run[2]
-    tt = next(item for item in planned.corners if item.corner.name == "tt")
-    share = 1 - math.exp(-tt.delay / tt.tau)
-    assert tt.trim_step == near(planned.code_step / tt.beta * share, rel=1e-6)
-    assert planned.range_given < planned.range_needed
+def test_null_only_trim_reaches_only_the_overshoot_share(design_run):
+    # second review, case 1: (delta / beta)(1 - exp(-td / tau)) of the step reaches the output, td running
+    # from the trip to the end of MI's current, 0.484 ns after OFF
+    designed = design_run[2]
+    tt = next(item for item in designed.corners if item.corner.name == "tt")
+    share = 1 - math.exp(-(tt.delay + 0.484e-9) / tt.tau)
+    assert tt.trim_step == near(designed.code_step / tt.beta * share, rel=1e-6)
+    assert designed.range_given < designed.range_needed
 
 
-def test_systematic_offset_is_the_sum_of_its_terms(plan_run):
-    planned = plan_run[2]
-    tt = next(item for item in planned.corners if item.corner.name == "tt")
-    # overshoot plus 0.8 mV, 0.4 mV and 0.3 mV of switch charge and turn-off kick
-    assert tt.systematic == near(tt.overshoot + 1.5e-3)
-    assert planned.centre == near((max(item.systematic for item in planned.corners)
-                                            + min(item.systematic for item in planned.corners)) / 2)
+def test_systematic_offset_is_the_sum_of_its_terms(design_run):
+    designed = design_run[2]
+    tt = next(item for item in designed.corners if item.corner.name == "tt")
+    # overshoot plus 2.68 mV of top-plate charge; the auto-zero charge and the turn-off kick are zero
+    assert tt.systematic == near(tt.overshoot + 2.68e-3)
+    assert designed.centre == near((max(item.systematic for item in designed.corners)
+                                    + min(item.systematic for item in designed.corners)) / 2)
 
 
-def test_doubled_mirror_is_caught_with_clean_codes(plan_run):
-    assert min(plan_run[3].values()) > 2e-3
+def test_doubled_mirror_is_caught_with_clean_codes(design_run):
+    assert min(design_run[3].values()) > 2e-3
 
 
-def test_both_references_give_the_whole_step():
-    moved = budget.work(budget.with_changes(design.load_design(), trim__mechanism="both"))
-    tt = next(item for item in moved.corners if item.corner.name == "tt")
+@pytest.fixture(scope="module")
+def both_references():
+    return budget.work(budget.with_changes(design.load_design(), trim__mechanism="both"))
+
+
+def test_both_references_give_the_whole_step(both_references):
+    # every code moves the output by 0.85 mV x beta at tt over beta at the corner, 15 codes in all; the
+    # smallest step is at ss (Cp 0.095 pF: beta 1.0 / 2.095 at tt, 1.1 / 2.295 at ss)
+    tt = next(item for item in both_references.corners if item.corner.name == "tt")
     assert tt.trim_step == near(0.85e-3, rel=1e-6)
-    assert moved.range_given >= moved.range_needed
+    assert both_references.range_given == near(0.85e-3 * (1.0 / 2.095) / (1.1 / 2.295) * 15 / 2, rel=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="with the measured design the systematic offsets run from 20.6 mV to 35.7 mV "
+                                       "over the corners, so the trim must reach 9.59 mV (with 2 mV of random "
+                                       "offset) and reaches 6.35 mV")
+def test_both_references_cover_the_offsets(both_references):
+    assert both_references.range_given >= both_references.range_needed
 
 
 def test_a_mirror_ratio_of_ten_breaks_the_noise_limit():

@@ -26,11 +26,14 @@ class CornerFigures:
     bandwidth: float             # G beta / C_out, rad/s
     output_pole: float           # at the trip current, rad/s
     vx_pole: float
-    delay: float
+    delay: float                 # crossing to OFF at VCM input, s
+    trip_slope: float            # VX slope at the crossing, VCM input, V/s
     trip_current: float          # largest over the inputs, A
+    off_current: float           # MI at OFF, VCM input, A
+    off_vx: float                # VX at OFF, VCM input, V
     overshoot: float             # at VCM input, V at the output
     overshoot_spread: float      # largest less least over the inputs
-    settling: float              # largest trip time plus delay, s
+    settling: float              # latest end of MI's current, s
     tripped: bool
     systematic: float            # V at the output before trim
     trim_step: float             # V at the output per code
@@ -42,40 +45,55 @@ class CornerFigures:
 
 
 def corner_values(point, corner, cap_factors):
-    """Capacitances, transconductance and delay at one corner."""
+    """Capacitances, and the control block's transconductance at MI and its null, at one corner."""
     factor = cap_factors[corner.cap]
     c1 = point["capacitors.c1_pf"] * 1e-12 * factor
     c2 = point["capacitors.c2_pf"] * 1e-12 * factor
     cp = point["capacitors.cp_pf"] * 1e-12
     load = point["capacitors.load_pf"] * 1e-12 * factor
     wiring = point["capacitors.wiring_pf"] * 1e-12
-    kelvin = corner.temp + physics.KELVIN
-    # gm/Id near weak inversion goes as 1 / (n UT)
-    gm = point["loop.gm_over_id"] * physics.REFERENCE_K / kelvin * point["loop.tail_ua"] * 1e-6 / 2
-    delay = point[f"detector.delay_ns.{corner.process}"] * 1e-9 * (kelvin / physics.REFERENCE_K) ** point["detector.delay_temp_exponent"]
-    return c1, c2, cp, load, wiring, gm * point["loop.k"], delay
+    transconductance = designs.corner_value(point, "ccb.gain_ua_mv", corner) * 1e-3 * point["loop.k"]
+    null = designs.corner_value(point, "ccb.null_mv", corner) * 1e-3
+    return c1, c2, cp, load, wiring, transconductance, null
+
+
+def detector_at(point, corner):
+    """The detector's overshoot against slope at one corner, in V/s and V."""
+    overshoots = designs.corner_value(point, "detector.overshoot_mv", corner)
+    slopes = point["detector.slopes_mv_ns"]
+    return physics.Detector(tuple(slope * 1e6 for slope in slopes), tuple(value * 1e-3 for value in overshoots))
 
 
 def make_loop(point, corner, cap_factors, k=None):
-    """The loop at a corner with the trim at its centre code, and MI's ratio k if given."""
-    c1, c2, cp, load, wiring, transconductance, delay = corner_values(point, corner, cap_factors)
+    """The loop at a corner with the trim at its centre code, and MI's ratio k if given.
+
+    Id/gm of both mirrors is given at 27 C and taken to scale with absolute
+    temperature, as in weak inversion.
+    """
+    c1, c2, cp, load, wiring, transconductance, null = corner_values(point, corner, cap_factors)
     k_design = point["loop.k"]
     k = k_design if k is None else k
     transconductance *= k / k_design
     standing = point["loop.standing_ua"] * 1e-6
+    tail = point["loop.tail_ua"] * 1e-6
     ut = physics.thermal_voltage(corner.temp)
-    slope = point["loop.slope_factor"]
-    vx_pole = point["loop.vx_mirror_bias_ua"] * 1e-6 / (slope * ut) / (point["loop.vx_mirror_gate_ff"] * 1e-15)
+    warming = (corner.temp + physics.KELVIN) / physics.REFERENCE_K
+    vx_id_over_gm = point["loop.vx_mirror_id_over_gm_mv"] * 1e-3 * warming
+    vx_pole = point["loop.vx_mirror_bias_ua"] * 1e-6 / vx_id_over_gm / (point["loop.vx_mirror_gate_ff"] * 1e-15)
+    slope = point["loop.mirror_id_over_gm_mv"] * 1e-3 / physics.thermal_voltage(physics.REFERENCE_K - physics.KELVIN)
     beta = physics.feedback_factor(c1, c2, cp)
     c_out = physics.output_capacitance(c1, c2, cp, load, wiring)
-    delta = point["loop.delta_mv"] * 1e-3
     return physics.Loop(
-        transconductance=transconductance, beta=beta, c_out=c_out, null=delta, trip=0.0, delay=delay,
-        slew_current=k * point["loop.tail_ua"] * 1e-6, vx_pole=vx_pole,
+        transconductance=transconductance, beta=beta, c_out=c_out, null=null, trip=0.0, delay=0.0,
+        slew_current=k * tail, vx_pole=vx_pole,
         mirror_gate=point["loop.mirror_gate_ff"] * 1e-15 * (1 + k) / (1 + k_design), mirror_ratio=k,
         diode_bias=standing / k_design, sink=standing, thermal_voltage=ut, slope_factor=slope,
         output_conductance=(standing * k / k_design + standing) / point["loop.early_v"], balance=0.0, preset=-VCM,
-        window=point["timing.transfer_window_ns"] * 1e-9)
+        window=point["timing.transfer_window_ns"] * 1e-9, detector=detector_at(point, corner),
+        switch_off=point["loop.switch_off_ns"] * 1e-9, early_v=point["loop.early_v"],
+        early_reference=point["power.supply_v"] - VCM - point["loop.mirror_vsg_v"],
+        # the control block drives M32 at its slew current through the preset
+        diode_start=standing / k_design + tail)
 
 
 def residues():
@@ -91,13 +109,19 @@ def systematic_offset(point, overshoot):
     return total
 
 
-def trim_step_at_output(point, corner, cap_factors, code_step):
-    """Output move of one code: the whole shift over beta when both references move, else only the overshoot's share."""
+def trim_step_at_output(point, corner, cap_factors, code_step, delay):
+    """Output move of one code: the whole shift over beta when both references move, else only the overshoot's share.
+
+    delay is the time from the trip to the end of MI's current; a step
+    that no trip ends is taken as unbounded.
+    """
     loop = make_loop(point, corner, cap_factors)
     if point["trim.mechanism"] == "both":
         return code_step / loop.beta
+    if not math.isfinite(delay):
+        return math.inf
     tau = physics.loop_time_constant(loop.transconductance, loop.beta, loop.c_out, loop.output_conductance)
-    return code_step / loop.beta * (1 - math.exp(-loop.delay / tau))
+    return code_step / loop.beta * (1 - math.exp(-delay / tau))
 
 
 def code_step_at_vx(point, cap_factors, corners):
@@ -127,7 +151,8 @@ def evaluate(point, corner, cap_factors, code_step):
     middle = int(np.argmin(np.abs(INPUTS)))
     trip_current = float(np.nanmax(runs.trip_current)) if runs.tripped.any() else math.nan
     output_pole = float(physics.output_mirror_pole(loop, np.array([trip_current if math.isfinite(trip_current) else 0.0]))[0])
-    settling = float(np.nanmax(runs.trip_time)) + loop.delay if runs.tripped.all() else math.inf
+    settling = float(np.nanmax(runs.trip_time + runs.delay)) + loop.switch_off if runs.tripped.all() else math.inf
+    delay = float(runs.delay[middle])
     overshoot = float(runs.overshoot[middle])
     excess = physics.excess_factor(point["loop.gamma"], point["loop.mirror_gm_ratio"], point["loop.k"])
     sampled = physics.sampled_noise(c1, c2, cp, corner.temp)
@@ -135,12 +160,13 @@ def evaluate(point, corner, cap_factors, code_step):
     detector = physics.detector_noise(point["detector.noise_uv_at_vx"] * 1e-6, loop.beta, gain=(c1 + c2) / c2)
     return CornerFigures(
         corner=corner, beta=loop.beta, c_out=loop.c_out, transconductance=loop.transconductance, tau=tau,
-        bandwidth=1 / tau, output_pole=output_pole, vx_pole=loop.vx_pole, delay=loop.delay,
-        trip_current=trip_current, overshoot=overshoot,
+        bandwidth=1 / tau, output_pole=output_pole, vx_pole=loop.vx_pole, delay=delay,
+        trip_slope=float(runs.trip_slope[middle]), trip_current=trip_current,
+        off_current=float(runs.off_current[middle]), off_vx=float(runs.off_vx[middle]), overshoot=overshoot,
         overshoot_spread=float(np.nanmax(runs.error) - np.nanmin(runs.error)) if runs.tripped.all() else math.inf,
         settling=settling, tripped=bool(runs.tripped.all()),
         systematic=systematic_offset(point, overshoot),
-        trim_step=trim_step_at_output(point, corner, cap_factors, code_step),
+        trim_step=trim_step_at_output(point, corner, cap_factors, code_step, delay + loop.switch_off),
         sampled_noise=sampled, transfer_noise=transfer, detector_noise=detector,
         noise=physics.rss(sampled, transfer, detector),
         power=power(point, loop.c_out, runs.error + ideal))

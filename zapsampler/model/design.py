@@ -23,17 +23,17 @@ RANGES = {
     "capacitors.wiring_pf": (0.0, 5.0),
     "loop.k": (0.5, 20.0),
     "loop.tail_ua": (1.0, 2000.0),
-    "loop.gm_over_id": (1.0, 30.0),
-    "loop.slope_factor": (1.0, 2.0),
-    "loop.delta_mv": (0.01, 50.0),
     "loop.standing_ua": (0.0, 500.0),
     "loop.early_v": (0.1, 100.0),
+    "loop.mirror_vsg_v": (0.05, 1.2),
     "loop.mirror_gate_ff": (1.0, 5000.0),
+    "loop.mirror_id_over_gm_mv": (10.0, 500.0),
     "loop.vx_mirror_gate_ff": (1.0, 5000.0),
     "loop.vx_mirror_bias_ua": (0.1, 2000.0),
+    "loop.vx_mirror_id_over_gm_mv": (10.0, 500.0),
+    "loop.switch_off_ns": (0.0, 5.0),
     "loop.gamma": (0.3, 2.0),
     "loop.mirror_gm_ratio": (0.0, 5.0),
-    "detector.delay_temp_exponent": (0.0, 3.0),
     "detector.noise_uv_at_vx": (0.0, 1000.0),
     "timing.transfer_window_ns": (1.0, 100.0),
     "timing.period_ns": (1.0, 1000.0),
@@ -50,7 +50,14 @@ RANGES = {
     "power.strings_uw": (0.0, 10000.0),
     "targets.noise_uv": (1.0, 10000.0),
 }
-DELAY_RANGE_NS = (0.001, 5.0)
+
+# Values given for each corner by name, and the range of each value.
+CORNER_TABLES = {
+    "ccb.null_mv": (-50.0, 50.0),
+    "ccb.gain_ua_mv": (0.01, 100.0),
+}
+SLOPE_RANGE_MV_NS = (0.01, 10000.0)
+OVERSHOOT_RANGE_MV = (0.0, 1000.0)
 PROCESSES = ("tt", "ff", "ss")
 MECHANISMS = ("null_only", "both")
 
@@ -83,27 +90,67 @@ def _number(table, key):
         value = table[section][name]
     except (KeyError, TypeError):
         raise ModelError(f"{key} is missing from the design") from None
+    return _checked(key, value, RANGES[key])
+
+
+def _checked(key, value, limits):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ModelError(f"{key} = {value!r} is not a number")
-    low, high = RANGES[key]
+    low, high = limits
     if not low <= value <= high:
         raise ModelError(f"{key} = {value} is outside {low} to {high}")
     return float(value)
 
 
+def _entry(table, key):
+    section, name = key.split(".")
+    entries = table.get(section)
+    return entries.get(name) if isinstance(entries, dict) else None
+
+
+def _table(table, key):
+    entries = _entry(table, key)
+    if not isinstance(entries, dict) or not entries:
+        raise ModelError(f"{key} must give a value for each corner by name")
+    return entries
+
+
+def _corner_tables(table, design):
+    """Per-corner values and the detector's overshoot table, every one checked."""
+    names = {}
+    for key, limits in CORNER_TABLES.items():
+        entries = _table(table, key)
+        names[key] = set(entries)
+        for corner, value in entries.items():
+            design[f"{key}.{corner}"] = _checked(f"{key}.{corner}", value, limits)
+
+    slopes = _entry(table, "detector.slopes_mv_ns")
+    if not isinstance(slopes, list) or len(slopes) < 2:
+        raise ModelError("detector.slopes_mv_ns must list two slopes or more")
+    slopes = [_checked(f"detector.slopes_mv_ns[{index}]", value, SLOPE_RANGE_MV_NS) for index, value in enumerate(slopes)]
+    if any(later <= earlier for earlier, later in zip(slopes, slopes[1:])):
+        raise ModelError(f"detector.slopes_mv_ns = {slopes} does not rise")
+    design["detector.slopes_mv_ns"] = tuple(slopes)
+    overshoots = _table(table, "detector.overshoot_mv")
+    names["detector.overshoot_mv"] = set(overshoots)
+    for corner, values in overshoots.items():
+        key = f"detector.overshoot_mv.{corner}"
+        if not isinstance(values, list) or len(values) != len(slopes):
+            raise ModelError(f"{key} must list {len(slopes)} overshoots, one a slope")
+        design[key] = tuple(_checked(f"{key}[{index}]", value, OVERSHOOT_RANGE_MV) for index, value in enumerate(values))
+
+    first, *others = names
+    for key in others:
+        if names[key] != names[first]:
+            odd = sorted(names[key] ^ names[first])
+            raise ModelError(f"{key} and {first} name different corners ({', '.join(odd)})")
+
+
 def load_design(path=DESIGN):
-    """The design point as {'section.name': value}, every value checked."""
+    """The design point as {'section.name': value}, every value checked; per-corner values as 'section.name.corner'."""
     table = _read_toml(path, "design")
     design = {key: _number(table, key) for key in RANGES}
-    delays = table.get("detector", {}).get("delay_ns")
-    if not isinstance(delays, dict) or set(delays) != set(PROCESSES):
-        raise ModelError(f"detector.delay_ns must give the delay at each of {', '.join(PROCESSES)}")
-    for process, value in delays.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ModelError(f"detector.delay_ns.{process} = {value!r} is not a number")
-        if not DELAY_RANGE_NS[0] <= value <= DELAY_RANGE_NS[1]:
-            raise ModelError(f"detector.delay_ns.{process} = {value} is outside {DELAY_RANGE_NS[0]} to {DELAY_RANGE_NS[1]}")
-        design[f"detector.delay_ns.{process}"] = float(value)
+    _corner_tables(table, design)
     mechanism = table.get("trim", {}).get("mechanism")
     if mechanism not in MECHANISMS:
         raise ModelError(f"trim.mechanism = {mechanism!r} is not one of {', '.join(MECHANISMS)}")
@@ -111,6 +158,14 @@ def load_design(path=DESIGN):
     if design["trim.steps"] != int(design["trim.steps"]):
         raise ModelError(f"trim.steps = {design['trim.steps']} is not a whole number")
     return design
+
+
+def corner_value(point, key, corner):
+    """A per-corner design value, refused for a corner the design does not give."""
+    try:
+        return point[f"{key}.{corner.name}"]
+    except KeyError:
+        raise ModelError(f"the design gives no {key} for corner {corner.name}") from None
 
 
 def load_corners(path=LIMITS):

@@ -10,7 +10,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
-REFERENCE_K = 300.15  # 27 C, where gm/Id and the delays are given
+REFERENCE_K = 300.15  # 27 C, where the mirrors' Id/gm is given
 
 
 def thermal_voltage(temp_c):
@@ -112,6 +112,25 @@ def linear_transfer(ideal, null, trip, transconductance, beta, c_out, delay, pre
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
+class Detector:
+    """Overshoot at VX against the slope of a ramp through the trip, at one corner."""
+
+    slopes: tuple                # V/s, increasing
+    overshoots: tuple            # V
+
+    def delay(self, slope):
+        """Time from the crossing to OFF for a ramp of this slope.
+
+        Inside the table the overshoot is interpolated in slope and divided by
+        it. Outside, the delay of the nearest end of the table is held.
+        """
+        slopes = np.asarray(self.slopes, dtype=float)
+        overshoots = np.asarray(self.overshoots, dtype=float)
+        slope = np.clip(np.asarray(slope, dtype=float), slopes[0], slopes[-1])
+        return np.interp(slope, slopes, overshoots) / slope
+
+
+@dataclass(frozen=True)
 class Loop:
     transconductance: float      # G, A/V
     beta: float
@@ -131,6 +150,11 @@ class Loop:
     balance: float = 0.0         # VOUT from VCM where MI and the sink cancel
     preset: float = -0.6         # VOUT from VCM in PHI2I
     window: float = 10.7e-9
+    detector: Detector = None    # delay against slope; the fixed delay when none
+    switch_off: float = 0.0      # s from OFF until MI stops
+    early_v: float = math.inf    # MI's Early voltage on its signal current
+    early_reference: float = 0.0  # VOUT from VCM where MI and M32 see the same drain voltage
+    diode_start: float = 0.0     # A in M32 when the transfer starts; the floor when zero
 
 
 @dataclass(frozen=True)
@@ -143,6 +167,10 @@ class Transfers:
     trip_current: np.ndarray
     overshoot: np.ndarray
     error: np.ndarray
+    trip_slope: np.ndarray = None    # VX slope at the crossing, V/s
+    delay: np.ndarray = None         # crossing to OFF, s
+    off_current: np.ndarray = None   # MI at OFF, A
+    off_vx: np.ndarray = None        # VX at OFF from VCM, V
 
 
 DIODE_FLOOR = 1e-9  # A in M32 before the transfer starts, where no standing bias is set
@@ -159,23 +187,32 @@ def output_mirror_pole(loop, current):
 def step_transfer(loop, ideal, steps=6000):
     """The charge transfer of each residue, stepped in time with a fixed count of steps.
 
-    The control current G (null - VX), clipped to [0, slew], passes the VX-side
-    pole and then the output mirror, whose diode M32 follows its input with a
-    rate of its own current over n UT Cg (so a mirror without a standing bias
-    is slow near zero current). MI gives k times the diode current less the
-    sink's current, with the output conductance of MI and
-    the sink beside it. The detector fires where VX reaches the trip, and MI
-    stops delay later.
+    The control current G (null - VX), clipped to plus or minus the slew
+    current, passes the VX-side pole and then the output mirror, whose diode
+    M32 follows its input with a rate of its own current over n UT Cg (so a
+    mirror without a standing bias is slow near zero current). A reversed
+    control current pulls M32 towards zero faster, and neither M32 nor MI
+    ever reverses. MI gives k times the diode current less the sink's
+    current, its signal share scaled by its Early voltage, with the output
+    conductance of the standing bias and the sink beside it. The detector
+    fires where VX reaches the trip, OFF rises delay later (from the
+    detector's table at the slope of the crossing when it has one), and MI
+    stops switch_off after OFF.
     """
     ideal = np.atleast_1d(np.asarray(ideal, dtype=float))
     dt = loop.window / steps
     vout = np.full_like(ideal, loop.preset)
-    first = np.zeros_like(ideal)
-    diode = np.full_like(ideal, max(loop.diode_bias, DIODE_FLOOR))
+    diode = np.full_like(ideal, max(loop.diode_start, loop.diode_bias, DIODE_FLOOR))
+    first = loop.mirror_ratio * (diode - loop.diode_bias) if loop.diode_start > 0 else np.zeros_like(ideal)
     tripped = np.zeros_like(ideal, dtype=bool)
     trip_time = np.full_like(ideal, np.nan)
     trip_current = np.full_like(ideal, np.nan)
     trip_output = np.full_like(ideal, np.nan)
+    trip_slope = np.full_like(ideal, np.nan)
+    delay = np.full_like(ideal, np.nan)
+    off_time = np.full_like(ideal, np.inf)
+    off_current = np.full_like(ideal, np.nan)
+    off_vx = np.full_like(ideal, np.nan)
     cut_time = np.full_like(ideal, np.inf)
     previous = np.full_like(ideal, np.nan)
     rate = 1.0 / (loop.slope_factor * loop.thermal_voltage * loop.mirror_gate) if loop.mirror_gate > 0 else math.inf
@@ -183,35 +220,48 @@ def step_transfer(loop, ideal, steps=6000):
     for step in range(steps):
         now = step * dt
         vx = loop.beta * (vout - ideal)
-        command = np.clip(loop.transconductance * (loop.null - vx), 0.0, loop.slew_current)
+        command = np.clip(loop.transconductance * (loop.null - vx), -loop.slew_current, loop.slew_current)
         if math.isinf(loop.vx_pole):
             first = command
         else:
             first = first + dt * loop.vx_pole * (command - first)
         target = loop.diode_bias + first / loop.mirror_ratio
         if math.isinf(rate):
-            diode = target
+            diode = np.maximum(target, 0.0)
         else:
-            diode = diode + np.minimum(dt * rate * diode, 1.0) * (target - diode)
-        source = loop.mirror_ratio * diode - loop.sink
+            diode = np.maximum(diode + np.minimum(dt * rate * diode, 1.0) * (target - diode), DIODE_FLOOR)
+        signal = loop.mirror_ratio * (diode - loop.diode_bias) * (1 - (vout - loop.early_reference) / loop.early_v)
+        source = signal + loop.mirror_ratio * loop.diode_bias - loop.sink
         current = source + loop.output_conductance * (loop.balance - vout)
 
         # the crossing, placed between steps by linear interpolation
         newly = ~tripped & (vx >= loop.trip) & (step > 0)
         if newly.any():
-            fraction = (loop.trip - previous[newly]) / np.maximum(vx[newly] - previous[newly], 1e-30)
+            change = np.maximum(vx[newly] - previous[newly], 1e-30)
+            fraction = (loop.trip - previous[newly]) / change
             crossing = now - dt + np.maximum(fraction, 0.0) * dt
             tripped |= newly
             trip_time[newly] = crossing
             trip_current[newly] = current[newly]
             trip_output[newly] = ideal[newly] + loop.trip / loop.beta
-            cut_time[newly] = crossing + loop.delay
+            trip_slope[newly] = change / dt
+            delay[newly] = loop.delay if loop.detector is None else loop.detector.delay(change / dt)
+            off_time[newly] = crossing + delay[newly]
+            cut_time[newly] = off_time[newly] + loop.switch_off
         share = np.clip((cut_time - now) / dt, 0.0, 1.0)
+        move = share * dt * current / loop.c_out
+
+        # current and VX at OFF, VX placed within the step
+        at_off = np.isnan(off_current) & (off_time < now + dt)
+        if at_off.any():
+            inside = np.clip((off_time[at_off] - now) / dt, 0.0, 1.0)
+            off_current[at_off] = current[at_off]
+            off_vx[at_off] = vx[at_off] + inside * loop.beta * move[at_off]
         previous = vx
-        vout = vout + share * dt * current / loop.c_out
+        vout = vout + move
 
     return Transfers(ideal, tripped & (cut_time <= loop.window), trip_time, trip_current,
-                     vout - trip_output, vout - ideal)
+                     vout - trip_output, vout - ideal, trip_slope, delay, off_current, off_vx)
 
 
 # ----------------------------------------------------------------------------

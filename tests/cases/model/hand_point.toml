@@ -12,23 +12,35 @@ load_pf   = 0.9
 wiring_pf = 0.1
 
 [loop]
-k                 = 3
-tail_ua           = 100
-gm_over_id        = 20.0
-slope_factor      = 1.4
-delta_mv          = 3.0
-standing_ua       = 30.0
-early_v           = 5.0
-mirror_gate_ff    = 120.0
-vx_mirror_gate_ff = 80.0
-vx_mirror_bias_ua = 60.0
-gamma             = 0.8
-mirror_gm_ratio   = 0.5
+k                       = 3
+tail_ua                 = 100
+standing_ua             = 30.0
+early_v                 = 5.0
+mirror_vsg_v            = 0.5
+mirror_gate_ff          = 120.0
+mirror_id_over_gm_mv    = 40.0
+vx_mirror_gate_ff       = 80.0
+vx_mirror_bias_ua       = 60.0
+vx_mirror_id_over_gm_mv = 100.0
+switch_off_ns           = 0.1
+gamma                   = 0.8
+mirror_gm_ratio         = 0.5
+
+[ccb.null_mv]
+tt     = 2.0
+ss_hot = 3.0
+
+[ccb.gain_ua_mv]
+tt     = 1.2
+ss_hot = 0.5
 
 [detector]
-delay_ns            = {tt = 0.25, ff = 0.15, ss = 0.3}
-delay_temp_exponent = 1.5
-noise_uv_at_vx      = 40.0
+slopes_mv_ns   = [1, 10]
+noise_uv_at_vx = 40.0
+
+[detector.overshoot_mv]
+tt     = [0.5, 8.0]
+ss_hot = [0.4, 6.0]
 
 [timing]
 transfer_window_ns = 10.0
