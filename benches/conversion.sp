@@ -76,5 +76,67 @@ foreach input -300 300 -160 160 -140 140 -250 250 -50 50 -200 0
   let end_ua = 1e6 * abs(iend)
   echo "conversion point=$&number vin_mv=$input decision=$&d vres_mv=$&vres_mv end_ns=$&end_ns end_ua=$&end_ua"
 end
+
+* Largest gate-to-channel voltage of the bootstrapped devices over the run:
+* the main switch and Mb from their boosted gate to either side, Mg and Mc
+* across the capacitor's top plate, and Mk from the gate to VDD.
+let stress = 0
+let step = vecmax(v(xdut.xtp.xb.g) - v(vcm))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xtp.xb.g) - v(xdut.vx))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xtp.xb.g) - v(xdut.xtp.xb.b))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xtp.xb.g) - v(xdut.xtp.xb.xg))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xtp.xb.g) - v(vdd))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xtp.xb.t) - v(xdut.xtp.xb.xg))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xtp.xb.t) - v(xdut.xtp.xb.g))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xsz.g) - v(vcm))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xsz.g) - v(b1))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xsz.g) - v(xdut.xsz.b))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xsz.g) - v(xdut.xsz.xg))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xsz.g) - v(vdd))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xsz.t) - v(xdut.xsz.xg))
+if step > stress
+  let stress = step
+end
+let step = vecmax(v(xdut.xsz.t) - v(xdut.xsz.g))
+if step > stress
+  let stress = step
+end
+echo "stress gate_v=$&stress"
 .endc
 .end

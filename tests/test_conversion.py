@@ -32,9 +32,10 @@ def _ideal(errors=None, ends=None, currents=None):
             for number, ((vin, decision), ideal) in enumerate(zip(INPUTS, IDEAL), 1)]
 
 
-def _reduce(tmp_path, lines):
+def _reduce(tmp_path, lines, stress=("stress gate_v=1.04",)):
     path = tmp_path / "run.log"
-    path.write_text("\n".join(["Circuit: * conversion", *lines, "Note: Simulation executed from .control section"]) + "\n")
+    path.write_text("\n".join(["Circuit: * conversion", *lines, *stress,
+                               "Note: Simulation executed from .control section"]) + "\n")
     return dict(conversion.reduce_log(path))
 
 
@@ -55,7 +56,8 @@ def test_gain_error_and_offset_by_hand(tmp_path):
     lines = [_line(number, vin, decision, value, end, current) for number, ((vin, decision), value, end, current)
              in enumerate(zip(INPUTS, vres, ends, currents), 1)]
     found = _reduce(tmp_path, lines)
-    assert found == pytest.approx({"error_mv": 0.596, "spread_mv": 0.592, "end_ns": 9.35, "end_ua": 31.2}, abs=1e-9)
+    assert found == pytest.approx({"error_mv": 0.596, "spread_mv": 0.592, "end_ns": 9.35, "end_ua": 31.2,
+                                       "gate_stress_v": 1.04}, abs=1e-9)
 
 
 def test_points_in_any_line_order(tmp_path):
@@ -91,9 +93,10 @@ def test_largest_current_in_either_order(tmp_path, first, second):
 
 
 def test_figures_print_as_name_equals_number(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("\n".join(_ideal({5: 0.25})) + "\n")
+    (tmp_path / "run.log").write_text("\n".join(_ideal({5: 0.25}) + ["stress gate_v=1.04"]) + "\n")
     assert conversion.main(["--log", str(tmp_path / "run.log")], environ={}) == 0
-    assert capsys.readouterr().out.splitlines() == ["error_mv = 0.25", "spread_mv = 0.25", "end_ns = 6", "end_ua = 25"]
+    assert capsys.readouterr().out.splitlines() == ["error_mv = 0.25", "spread_mv = 0.25", "end_ns = 6", "end_ua = 25",
+                                                       "gate_stress_v = 1.04"]
 
 
 # ----------------------------------------------------------------------------
@@ -155,6 +158,24 @@ def test_bad_printout_fails(tmp_path, name):
     lines, problem = _bad(name)
     with pytest.raises(conversion.MeasureError, match=problem):
         _reduce(tmp_path, lines)
+
+
+def test_gate_stress_is_printed_as_read(tmp_path):
+    assert _reduce(tmp_path, _ideal(), ["stress gate_v=1.6499"])["gate_stress_v"] == 1.6499
+
+
+@pytest.mark.parametrize("stress, problem", [
+    ([], "gives 0 stress lines, not one"),
+    (["stress gate_v=1.1", "stress gate_v=1.2"], "gives 2 stress lines, not one"),
+    (["stress gate_v=abc"], "gate_v = abc, not a number"),
+    (["stress gate_v=nan"], "gate_v = nan, not a number"),
+    (["stress gate_v=-0.1"], "gate_v = -0.1, a gate-to-channel stress below zero"),
+    (["stress 1.1"], "is not 'stress gate_v=V'"),
+    (["stress gate_v=1.1 gate_v=1.2"], "is not 'stress gate_v=V'"),
+])
+def test_bad_stress_line_fails(tmp_path, stress, problem):
+    with pytest.raises(conversion.MeasureError, match=problem):
+        _reduce(tmp_path, _ideal(), stress)
 
 
 def test_ngspice_error_voids_a_whole_printout(tmp_path):
@@ -323,7 +344,8 @@ def test_stand_in_by_hand(tmp_path, capsys):
     environ = _environ(tmp_path)
     assert _drive(environ) == 0
     printed, _ = _printed(capsys)
-    assert printed == pytest.approx({"error_mv": 1.096, "spread_mv": 1.192, "end_ns": 7.98, "end_ua": 27.98}, abs=1e-9)
+    assert printed == pytest.approx({"error_mv": 1.096, "spread_mv": 1.192, "end_ns": 7.98, "end_ua": 27.98,
+                                     "gate_stress_v": 1.04}, abs=1e-9)
 
     folder = Path(environ["SIGNOFF_DIR"])
     deck = (folder / "conversion.sp").read_text().splitlines()
@@ -364,7 +386,7 @@ def _fake_ngspice(tmp_path, status):
     """An ngspice that prints the stand-in's points and exits with status."""
     folder = tmp_path / "bin"
     folder.mkdir()
-    (tmp_path / "points.log").write_text("\n".join(_ideal()) + "\n")
+    (tmp_path / "points.log").write_text("\n".join(_ideal() + ["stress gate_v=1.04"]) + "\n")
     script = folder / "ngspice"
     script.write_text(f"#!/bin/sh\ncat '{tmp_path / 'points.log'}'\nexit {status}\n")
     script.chmod(0o755)
@@ -375,7 +397,7 @@ def test_fake_ngspice_is_read(tmp_path, capsys):
     environ = _environ(tmp_path)
     environ["PATH"] = _fake_ngspice(tmp_path, 0) + os.pathsep + environ["PATH"]
     assert _drive(environ) == 0
-    assert _printed(capsys)[0] == {"error_mv": 0.0, "spread_mv": 0.0, "end_ns": 6.0, "end_ua": 25.0}
+    assert _printed(capsys)[0] == {"error_mv": 0.0, "spread_mv": 0.0, "end_ns": 6.0, "end_ua": 25.0, "gate_stress_v": 1.04}
 
 
 def _template(tmp_path, old, new):
@@ -455,7 +477,8 @@ def test_driver_as_signoff_runs_it(tmp_path):
                "--template", str(CASES / "stand_in.sp"), "--shifts", str(CASES / "vreft_shift.csv")]
     done = subprocess.run(command, cwd=ROOT, env=environ, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["error_mv", "spread_mv", "end_ns", "end_ua"]
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["error_mv", "spread_mv", "end_ns", "end_ua",
+                                                                              "gate_stress_v"]
     environ["SIGNOFF_SEED"] = "31"
     done = subprocess.run(command, cwd=ROOT, env=environ, capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == "" and "seed 31" in done.stderr

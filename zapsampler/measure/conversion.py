@@ -26,6 +26,8 @@ LOG          = "run.log"
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FORMAT = "conversion point=N vin_mv=X decision=D vres_mv=Y end_ns=T end_ua=I"
+STRESS = re.compile(r"^stress\b(.*)$")
+STRESS_FORMAT = "stress gate_v=V"
 
 # ngspice goes on after many of these and still exits with status 0
 NGSPICE_ERROR = re.compile(
@@ -133,14 +135,35 @@ def read_points(text, source):
     return [found[number] for number in POINTS]
 
 
-def figures(points):
-    """[(name, value)]: largest |error|, error spread, latest end, largest end current."""
+def read_stress(text, source):
+    """The largest gate-to-channel voltage of the bootstrapped devices, from its one line 'stress gate_v=V'."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = STRESS.match(line.strip())
+        if not match:
+            continue
+        where = f"{source} line {number}"
+        words = match[1].split()
+        if len(words) != 1 or not words[0].startswith("gate_v="):
+            raise MeasureError(f"{where}: {line.strip()!r} is not {STRESS_FORMAT!r}")
+        value = _number(words[0].partition("=")[2], "gate_v", where)
+        if value < 0:
+            raise MeasureError(f"{where}: gate_v = {value:g}, a gate-to-channel stress below zero")
+        found.append(value)
+    if len(found) != 1:
+        raise MeasureError(f"{source} gives {len(found)} stress lines, not one ({STRESS_FORMAT!r})")
+    return found[0]
+
+
+def figures(points, stress):
+    """[(name, value)]: largest |error|, error spread, latest end, largest end current, gate stress."""
     errors = [point.error_mv for point in points]
     return [
-        ("error_mv",  max(abs(error) for error in errors)),
-        ("spread_mv", max(errors) - min(errors)),
-        ("end_ns",    max(point.end_ns for point in points)),
-        ("end_ua",    max(point.end_ua for point in points)),
+        ("error_mv",      max(abs(error) for error in errors)),
+        ("spread_mv",     max(errors) - min(errors)),
+        ("end_ns",        max(point.end_ns for point in points)),
+        ("end_ua",        max(point.end_ua for point in points)),
+        ("gate_stress_v", stress),
     ]
 
 
@@ -154,7 +177,7 @@ def reduce_log(path):
     errors = ngspice_errors(text)
     if errors:
         raise MeasureError(f"{path} holds an ngspice error: {errors[0]}")
-    return figures(read_points(text, path))
+    return figures(read_points(text, path), read_stress(text, path))
 
 
 # ----------------------------------------------------------------------------

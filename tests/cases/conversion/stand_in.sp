@@ -38,5 +38,6 @@ while index < 12
   echo "conversion point=$&point vin_mv=$&vin decision=$&decision vres_mv=$&vres end_ns=$&end_ns end_ua=$&end_ua"
   let index = index + 1
 end
+echo "stress gate_v=1.0400"
 .endc
 .end
