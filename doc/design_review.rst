@@ -186,14 +186,19 @@ current, against 3 (case 3), as ``doc/zcbc_stage.rst`` gives. Each stands as a r
        is 0.18 of delta/beta, which gives a 2.3 mV range instead of 12.8 mV.
      - The trim shifts the detector reference and the control-block reference
        together, and delta between them stays fixed and small.
-     - Not built yet (``unbuilt:trim_moves_both_references``).
+     - Fixed. VREFT enters both pair inputs of candidate C through a
+       capacitor divider, and the output moves -0.37 mV a mV of VREFT,
+       measured by ``make offsets``.
    * - 2
      - A calibration table keyed by corner loads a fresh code at each
        temperature, so the drift of a die calibrated cold and then warmed is
        never tested, and 0.6 mV of drift breaks the 2 mV limit.
      - Codes are keyed by process and mismatch seed, found at one temperature
        and used at every temperature of that process.
-     - Not built yet (``unbuilt:trim_code_per_process``).
+     - Fixed. The conversion bench applies the shift of its process and
+       seed found at the other end of the range (the pairing rule is tested
+       in ``tests/test_conversion.py``); the trim codes follow in the trim
+       work.
    * - 3
      - The loop bandwidth G beta / C_out is 3.5 mA/V x 0.465 / 1.6 pF =
        1,020 Mrad/s (160 MHz). The plan's 160 Mrad/s had the wrong unit, so
@@ -201,7 +206,9 @@ current, against 3 (case 3), as ``doc/zcbc_stage.rst`` gives. Each stands as a r
      - Both mirror poles at or above 3,060 Mrad/s down to the trip current,
        the standing bias in the power budget, and MI with its sink changing
        by less than 1.5 uA over the output range.
-     - Not built yet (``unbuilt:mirror_pole_rule``).
+     - Still open: candidate C's fine loop has about 55 degrees at its end
+       state, and the ring left at the end of the window is part of the
+       spread row (``zcbc_stage:spec:residue_spread``).
 
 3. Independent review of the changes
 ====================================
@@ -228,7 +235,9 @@ Each is open until the stage is designed, and stands under ``unbuilt:`` in
        0.45 V and has 0.25 V, so the 1.5 uA rule cannot be met this way.
      - Buffer MI's gate so that MI can be one long device, and repeat the
        sweep as its acceptance test.
-     - Open (``unbuilt:mi_headroom``).
+     - Taken up by candidate C: its cascoded fine source and sink change by
+       about 0.7 uA over VOUT 0.3 V to 0.9 V (study runs), part of the spread
+       row (``zcbc_stage:spec:residue_spread``).
    * - R-2
      - With delta fixed at 2 mV at VX the net current at the trip is 6.0 uA
        at 85 C and 8.5 uA at -40 C. A sink that draws 7 uA more than MI at
@@ -237,12 +246,14 @@ Each is open until the stage is designed, and stands under ``unbuilt:`` in
        standing bias is off in PHI1.
      - Set the sink from MI with a current copier in PHI1 and tighten the
        bound to 0.5 uA.
-     - Open (``unbuilt:sink_matching``).
+     - Fixed in candidate C: the sink is copied from the fine source in
+       PHI1, and the copy settles to about 0.1 uA.
    * - R-3
      - With MI off after the trip, a 42 uA sink drains VOUT at 26 mV/ns,
        about 190 mV from the earliest trip to the end of PHI2.
      - Cut the sink on the same detector edge (10 ps of skew costs 0.26 mV).
-     - Open (``unbuilt:sink_cut_at_trip``).
+     - Does not arise in candidate C, whose fine loop settles with the sink
+       on and is never cut at a trip.
    * - R-4
      - At 21 uA, M32 gives 0.36 mS to 0.43 mS, not 0.46 mS, and the loop
        reaches 1,370 Mrad/s at ff and -40 C. With a 150 fF gate node the pole
@@ -251,13 +262,14 @@ Each is open until the stage is designed, and stands under ``unbuilt:`` in
      - Keep the gate node at 118 fF or less or run M32 at about 30 uA, apply
        the rule at every corner, and carry the real overshoot into the
        budget.
-     - Open (``unbuilt:mirror_pole_rule``).
+     - As case 3 of the second review: still open in the spread row.
    * - R-5
      - Referred to VX the trim shift is (Vtap - VCM) Cs/Cc, and Cpar cancels.
        Sizing Cs from the changed plan's formula gives a 1.1 mV to 1.3 mV
        step, which fails the trim_step row.
      - Size Cs from the corrected relation.
-     - Open (``unbuilt:trim_moves_both_references``).
+     - Open until the trim is drawn (``unbuilt:trim_bench``); the divider
+       of candidate C is Cr = Cc/8 at both pair inputs.
    * - R-6
      - Calibrating at one temperature leaves 0.57 mV under the 2 mV limit for
        drift, against 0.6 mV to 0.8 mV of drift (overshoot 0.33 mV at ss).
@@ -265,7 +277,10 @@ Each is open until the stage is designed, and stands under ``unbuilt:`` in
        run.
      - A drift line in the offset budget, and the worst seeds rerun at ss and
        85 C in ``make mc``.
-     - Open (``unbuilt:trim_code_per_process``).
+     - The pairing rule runs in the conversion bench; the drift of
+       candidate C at a fixed VREFT is 0.43 mV (tt), 1.29 mV (ff) and
+       12.7 mV (ss), so the drift line holds only in the tt process. The
+       worst seeds at ss and ff are not rerun yet (``unbuilt:mismatch_characterisation``).
    * - R-7
      - At ff and 85 C the transfer term is 82 uV, and M32, MI and the sink
        add 18 % noise current, for 116 uV in all. The 150 uV limit holds,
@@ -312,7 +327,10 @@ from the reviewer of the changed plan.
        of the overshoot that it changes, 0.16 mV a step and 2.3 mV of range.
      - The trim moves VREFT, the one reference of the control block and the
        detector.
-     - STUDY-SR1
+     - ``make offsets`` measures the output against VREFT: -0.37 mV a mV
+       for candidate C at six corners (-0.30 at ss -40 C) and -0.29 for
+       candidate A, with no term of the detector's delay (stage datasheet,
+       section 8.3).
    * - SR-2
      - high
      - A code found at each temperature hides the drift of a die that is
@@ -328,14 +346,20 @@ from the reviewer of the changed plan.
        moves the current at the trip with the output.
      - Figure corrected; the pole rule is applied at the kit's gm and gate
        capacitance where the transfer ends.
-     - STUDY-SR3
+     - The chosen candidate C settles on its fine loop with about
+       55 degrees of phase margin at the frozen end state (study runs); the
+       pole ratio is not yet a figure of a bench. The spread that is left
+       at the end of the window is partly a ring of that loop.
    * - SR-4
      - high
      - A source that carries the 320 uA slew at 0.25 V has a 0.68 pF gate,
        five times the 150 fF that the hand model assumed.
      - The slew is carried at 0.5 V or more by a 16/0.5 um source, or by a
        coarse source beside a narrow fine one.
-     - STUDY-SR4
+     - Candidate A's 20/0.5 um source has a 230 fF gate node and carries
+       14 uA to 15 uA when its detector fires; candidate C carries the slew
+       on a fixed coarse source beside a fine source of 2/0.13 um x6 (stage
+       datasheet, section 8.2).
    * - CR-1
      - high
      - A detector needs an overdrive before its output moves, so at a slow
@@ -344,7 +368,9 @@ from the reviewer of the changed plan.
      - The overshoot is measured against the slope first, and candidate C
        ends the transfer on a settled fine loop that the detector does not
        touch.
-     - STUDY-CR1
+     - ``benches/detector.sp`` at the seven corners (stage datasheet,
+       section 8.1): no design meets 0.5 mV of drift at 7 mV/ns, and
+       candidate C, which the detector does not end, was chosen.
    * - CR-2
      - high
      - Near the trip the output mirror runs in moderate inversion (Id/gm
@@ -352,7 +378,9 @@ from the reviewer of the changed plan.
        to the loop bandwidth.
      - Relations written with the kit's Id/gm; the pole bound is 2 where the
        transfer ends.
-     - STUDY-CR2
+     - The hand model takes the measured Id/gm (60.9 mV at 6.9 uA) and
+       node (260 fF); ``tests/test_model_study.py`` compares it with
+       candidate A and lists its two misses.
    * - CR-3
      - medium
      - The capacitor mismatch line took 0.3 V as the largest
@@ -372,7 +400,9 @@ from the reviewer of the changed plan.
        80 targeted.
      - Cuts start at 1.6 s a conversion; options relaxed only where a
        one-corner comparison shows no change above 0.05 mV.
-     - STUDY-CR5
+     - One conversion costs 3.2 core-seconds for candidate C (stage
+       datasheet, section 8.4), above the 1.6 s that starts the cuts; the
+       CI wall time is given in the closing note of the study.
 
 5. Primitive figures that bear on the review
 ============================================

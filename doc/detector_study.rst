@@ -170,18 +170,17 @@ Figure                     Definition
 =========================  ==================================================
 
 The trip is looked for only up to the end of PHI2. A design that has not
-tripped by then gets no figure at that slope, and ngspice reports the failed
-measurement. The deck's arithmetic and its failure cases are checked on
+tripped by then gets no figure at that slope; the bench lists that measure as
+one that may fail, so the other figures of the run still count. The deck's arithmetic and its failure cases are checked on
 behavioural detectors of known trip, delay and power in
 ``tests/test_detector_bench.py``.
 
 The figures of sections 3 to 5 come from one run of the bench at each of the
-seven corners, ``ngspice -b detector.sp`` (ngspice 45, one thread), with the
-corner header that signoff writes in front of the deck (the kit's
-``cornerMOSlv.lib``, ``cornerMOShv.lib``, ``cornerRES.lib``,
-``cornerCAP.lib``, ``cornerHBT.lib`` and ``cornerDIO.lib`` sections of the
-corner, ``.temp``, ``.option seed=1`` and ``.param vdd=1.2``) and the include
-line pointed at ``schematic/dzcd.spice``, at commit XXXXXXX. One run of all
+seven corners (ngspice 45, one thread), first by hand with the corner header
+that signoff writes and the designs included, then as ``signoff sim
+signoff/zcbc_stage.toml detector`` at commit 7b64b94, which gave the same
+figures (for example 2.015 mV for ``dzcd_dyn`` at 2 mV/ns and tt, 3.713 mV at
+ss and 85 C and 0.863 mV at ff and -40 C). One run of all
 four designs at one corner costs 52 core seconds at tt (ngspice user and
 system time). A run with a step of 5 ps in place of 20 ps, and one with
 ``reltol=1e-4``, moved no overshoot by more than 0.02 mV up to 10 mV/ns and
@@ -411,8 +410,9 @@ showed the same draw after three ``alterparam`` and ``reset`` cycles and a
 different one for each seed, so one run of the bench is one sample at every
 slope.
 
-The bench was run at tt and 27 C with seeds 1 to 10, as in section 2 but with
-the mismatch sections, at commit XXXXXXX. The overshoot of ``dzcd_pre`` at 5
+The bench was run by hand at tt and 27 C with seeds 1 to 10, as in section 2
+but with the kit's mismatch sections; these runs were not repeated through
+signoff, whose samples run only the stage's rows. The overshoot of ``dzcd_pre`` at 5
 mV/ns in mV is given in the table.
 
 ====  ==============
