@@ -648,7 +648,12 @@ MI carries 14 uA to 15 uA at tt when the detector fires.
 The output moves by -0.37 mV per mV of VREFT in candidate C at every corner
 but ss -40 C (-0.30), and by -0.29 mV/mV in candidate A, from the slopes that
 ``make offsets`` measures. Neither follows the detector's delay, which is the
-fault that the second reading raised against a trim of the null alone.
+fault that the second reading raised against a trim of the null alone. By
+hand, the divider moves the null at VX by Cr/Cc = 0.126 of the VREFT shift
+(the two cap_cmim with their perimeter terms), and the output by that times
+(C1 + C2 + Cp)/C2, about 2.23 with the 0.23 pF that the devices on VX add, so
+-0.28 mV a mV. The measured -0.37 is 32 % larger, and the difference is not
+explained yet.
 
 8.4 Choice and open lines
 -------------------------
