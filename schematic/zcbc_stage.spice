@@ -111,7 +111,7 @@ XMbs2 VCP IBIAS VSS VSS sg13_lv_nmos w=2u l=5u ng=1 m=1
 XMbp3 VCP VCP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=1
 * pair input level and pair cascode gate, replica stack over rppd
 XMbp4 VCAS VPB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMbr2 VCAS VCAS VB VSS sg13_lv_nmos w=20u l=0.13u ng=1 m=1
+XMbr2 VCAS VCAS VB VSS sg13_lv_nmos w=20u l=0.13u ng=2 m=1
 XMbr1 VB VB VT VSS sg13_lv_nmos w=5u l=0.25u ng=1 m=1
 XRt VT VSS VSS rppd w=0.5u l=260u
 XMbp5 VCN VPB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
@@ -172,7 +172,7 @@ XMwd2 WD ARMN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMwd3 WD PHI2I VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xdetc VDD VSS VX WD PHI1E PHI2I VSS OFFC dzcd_chain
 * sink, copied from MIF on Q in PHI1 (Q is isolated from VOUT then)
-XMso Q VCN SKC VSS sg13_lv_nmos w=64u l=1u ng=4 m=1
+XMso Q VCN SKC VSS sg13_lv_nmos w=64u l=1u ng=8 m=1
 XMsk SKC SKG VSS VSS sg13_lv_nmos w=10u l=2u ng=2 m=2
 XMcp2 Q CP SKG VSS sg13_lv_nmos w=8u l=0.13u ng=1 m=1
 XMcpd SKG CPB SKG VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
