@@ -187,8 +187,8 @@ current, against 3 (case 3), as ``doc/zcbc_stage.rst`` gives. Each stands as a r
      - The trim shifts the detector reference and the control-block reference
        together, and delta between them stays fixed and small.
      - Fixed. VREFT enters both pair inputs of candidate C through a
-       capacitor divider, and the output moves -0.37 mV a mV of VREFT,
-       measured by ``make offsets``.
+       capacitor divider, and the output moves -0.36 mV to -0.38 mV a mV of
+       VREFT, measured by ``make offsets``.
    * - 2
      - A calibration table keyed by corner loads a fresh code at each
        temperature, so the drift of a die calibrated cold and then warmed is
@@ -278,8 +278,8 @@ Each is open until the stage is designed, and stands under ``unbuilt:`` in
      - A drift line in the offset budget, and the worst seeds rerun at ss and
        85 C in ``make mc``.
      - The pairing rule runs in the conversion bench; the drift of
-       candidate C at a fixed VREFT is 0.43 mV (tt), 1.29 mV (ff) and
-       12.7 mV (ss), so the drift line holds only in the tt process. The
+       candidate C at a fixed VREFT is 0.60 mV (tt), 1.69 mV (ff) and
+       12.6 mV (ss), so the drift line holds in no process. The
        worst seeds at ss and ff are not rerun yet (``unbuilt:mismatch_characterisation``).
    * - R-7
      - At ff and 85 C the transfer term is 82 uV, and M32, MI and the sink
@@ -327,8 +327,8 @@ from the reviewer of the changed plan.
        of the overshoot that it changes, 0.16 mV a step and 2.3 mV of range.
      - The trim moves VREFT, the one reference of the control block and the
        detector.
-     - ``make offsets`` measures the output against VREFT: -0.37 mV a mV
-       for candidate C at six corners (-0.30 at ss -40 C) and -0.29 for
+     - ``make offsets`` measures the output against VREFT: -0.36 mV to
+       -0.38 mV a mV for candidate C at six corners (-0.30 at ss -40 C) and -0.29 for
        candidate A, with no term of the detector's delay (stage datasheet,
        section 8.3).
    * - SR-2
@@ -404,7 +404,140 @@ from the reviewer of the changed plan.
        datasheet, section 8.4), above the 1.6 s that starts the cuts; the
        CI wall time is given in the closing note of the study.
 
-5. Primitive figures that bear on the review
+5. Review of the charge-transfer study's plan
+=============================================
+
+The study changed the plan for the charge-transfer core: an NMOS pair with
+AC-held inputs, VREFT through a capacitor divider at both inputs, candidate C
+with a cascoded fine source, a sink copied on an isolated node, a fixed coarse
+source cut by its own detector, and bootstrapped VCM switches. The changed
+plan, with the specification's limits and nothing else, was given to one
+reviewer, who worked the cases by hand and with short runs on the kit's
+models outside the project (the decks were not kept). The reviewer's sizes
+for parts the plan did not give, and the figures of a macro-model of the
+loop, are estimates. The findings are given in the table, with what the
+project did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 40 24 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Suggested fix
+     - State
+   * - R2-1
+     - high
+     - The fine loop cannot settle to 0.05 mV in 10.0 ns. Its time constant
+       is 1.39 ns at tt (1.64 ns at ss and 85 C), so settling from 8 mV at
+       VX takes 7.0 ns, after about 5.7 ns of slew for a 0.9 V output: about
+       12.7 ns in all.
+     - A loop about 2.5 times faster, which needs R2-2 first; a shorter
+       coarse phase, or a settling line in the budget.
+     - Open: ``zcbc_stage:spec:transfer_end/schematic`` (10.44 ns to
+       10.54 ns measured).
+   * - R2-2
+     - high
+     - The pole of the output diode's node lies close to the loop's
+       crossover: 32 to 38 degrees of lag at the standing 5.3 uA, 46 to
+       54 degrees at half that, so the margin is 36 to 52 degrees.
+     - More standing current in the diode, less capacitance at DX.
+     - Open: the ring it leaves is part of the spread row.
+   * - R2-3
+     - high
+     - The fine loop pulls down at most I_sink/gm, 5.2 mV to 9.1 mV at VX,
+       while the coarse detector's delay (0.62 ns to 1.28 ns at 54 mV/ns)
+       lets VX overshoot past the null when the anticipation is short, most
+       at ss and -40 C.
+     - State the anticipation at VX (at least 0.11 V plus margin) and raise
+       the sink.
+     - Open: ss -40 C does not settle
+       (``zcbc_stage:spec:residue_error/schematic``).
+   * - R2-4
+     - medium
+     - The output conductance of the fine source and the sink over VOUT
+       0.3 V to 0.9 V gives 0.38 mV to 0.64 mV at the output, against the
+       0.3 mV line; the cascode bias windows of the corners do not overlap
+       for a 0.95 V output.
+     - Longer fine source, regulated cascodes, tracking cascode biases.
+     - Open: part of ``zcbc_stage:spec:residue_spread/schematic``.
+   * - R2-5
+     - medium
+     - The static terms alone drift 0.40 mV to 0.45 mV at a 0.9 V output
+       (0.68 mV with 30 ps of copy skew), before any settling error.
+     - Settle first (R2-1, R2-3), then lower the current offsets and
+       bootstrap the top-plate dummy.
+     - Open: the drift at a fixed VREFT is 0.60 mV (tt), 1.69 mV (ff) and
+       12.58 mV (ss), stage datasheet section 8.3.
+   * - R2-6
+     - medium
+     - The copy switch's dummy is not timed: switched 30 ps early it moves
+       the copied current by 1.5 uA to 3.0 uA (1.1 mV to 2.1 mV).
+     - Drive the dummy from the complement of the same delayed edge, 20 ps
+       to 40 ps after the switch.
+     - Open: to be taken with the stage's clock buffers
+       (``unbuilt:stage_schematic``).
+   * - R2-7
+     - high
+     - With 30 samples the largest error reaches 3.60 mV; the M32 to fine
+       source ratio spreads 7.4 % (sigma), so the loop transconductance
+       ranges 3.1 mA/V to 4.9 mA/V at three sigma, and the budget has no
+       settling line.
+     - Fix R2-1 and R2-2, add a settling line, lower the mirror's
+       sensitivity.
+     - Open: ``zcbc_stage:spec:residue_error/schematic``.
+   * - R2-8
+     - medium
+     - 500 uW is not shown: the core draws 302 uW to 339 uW, and the rest of
+       the stage is estimated at 134 uW to 182 uW.
+     - Size the trim string and the comparator references; budget the
+       detector current.
+     - Open: ``zcbc_stage:spec:power/schematic``.
+   * - R2-9
+     - low
+     - The pair's tail and the pair keep only 7 mV to 8 mV above saturation
+       at ss -40 C and ff 85 C with the reviewer's bias.
+     - Replica biases that keep 50 mV over every corner.
+     - Open: not measured yet on the stage's own bias.
+   * - R2-10
+     - low
+     - The boosted node reaches 1.60 V to 1.72 V, so a booster device with
+       its gate at 0 V and a terminal there would see more than 1.65 V.
+     - A series protection NMOS in each discharge path.
+     - Checked: no booster device has that connection (the discharge path
+       already has its NMOS with the gate at VDD), and the conversion bench's
+       stress figure, over every pair of the booster's boosted nodes, is
+       1.32 V to 1.33 V.
+   * - R2-11
+     - low
+     - Start-up is not tested: the benches start from an operating point
+       with two warm-up conversions.
+     - A power-up test from all nodes at zero.
+     - Open: ``unbuilt:startup_bench``.
+   * - R2-12
+     - low
+     - The VREFT range and step are not stated: 0.5 mV at the output needs
+       a VREFT step of 1.35 mV or less, and +/-5 mV needs +/-13.5 mV.
+     - State them against the trim rows.
+     - Open: taken into the trim work (``unbuilt:trim_bench``).
+   * - R2-13
+     - low
+     - The plan's figures are not consistent (7 uA x 6 is not 32 uA), the
+       nodes of the loop transconductance and of the anticipation are not
+       given, and a 64 um cascode exceeds the kit's 10 um a finger.
+     - Correct the numbers.
+     - Partly fixed: no finger over 10 um (commit b6c30fe); the standing
+       current is 5.3 uA in the diode and 32 uA in the fine source.
+
+The reviewer found that these held: the copy settles from any previous
+residue to within 0.1 nA; copy injection with a dummy switched at the same
+instant is 0.09 mV to 0.30 mV, with a mismatch sigma of 0.04 mV; VX never
+forward-biases a junction at the start of PHI2; beta, the capacitor values
+and the loop transconductance agree with the plan; the coarse source stays
+saturated at 200 uA.
+
+6. Primitive figures that bear on the review
 ============================================
 
 The primitives' sign-off run (``signoff run signoff/primitives.toml`` at commit

@@ -581,9 +581,10 @@ gate driver is pulled to the bottom plate, which turn on about 1 ns sooner.
 
 The table gives the lines of the study (the plan, section 3.10) for both
 candidates at the three study corners, from ``signoff sim
-signoff/zcbc_stage.toml conversion`` (candidate A with ``-D candidate=_a``)
-at commit 7b64b94, and the offset drift from ``make offsets`` at the same
-commit. A dash marks a figure the run could not give.
+signoff/zcbc_stage.toml conversion`` and the offset drift from ``make offsets
+--drift``: candidate A with ``-D candidate=_a`` at commit 7b64b94, candidate C
+at commit 6df6ebf (its netlist of b6c30fe and the shifts found for it). A dash
+marks a figure the run could not give.
 
 .. list-table::
    :header-rows: 1
@@ -600,30 +601,30 @@ commit. A dash marks a figure the run could not give.
      - 3.80 mV
      - not settled
      - 6.41 mV
-     - 0.82 mV
-     - 12.80 mV
-     - 1.42 mV
+     - 0.98 mV
+     - 12.58 mV
+     - 1.78 mV
    * - Spread over the input (0.3 mV)
      - 3.55 mV
      - -
      - 3.22 mV
-     - 1.59 mV
-     - 0.95 mV
-     - 1.56 mV
+     - 1.61 mV
+     - 0.94 mV
+     - 1.47 mV
    * - Transfer settled to 0.05 mV (10.0 ns)
      - 9.48 ns
      - -
      - 8.21 ns
      - 10.52 ns
-     - 10.45 ns
+     - 10.44 ns
      - 10.54 ns
    * - Offset drift at a fixed VREFT, this process (0.5 mV)
      - 7.58 mV
      - 3.91 mV
      - 4.75 mV
-     - 0.43 mV
-     - 12.75 mV
-     - 1.29 mV
+     - 0.60 mV
+     - 12.58 mV
+     - 1.69 mV
    * - Largest gate-to-channel voltage (1.65 V)
      - 1.32 V
      - -
@@ -632,21 +633,25 @@ commit. A dash marks a figure the run could not give.
      - 1.32 V
      - 1.33 V
 
-At the other corners candidate C gives 1.09 mV (tt -40 C), 1.77 mV
-(tt 85 C) and 1.63 mV (ff 85 C) of largest error with the paired shift, and at
+At the other corners candidate C gives 1.21 mV (tt -40 C), 2.20 mV
+(tt 85 C) and 2.36 mV (ff 85 C) of largest error with the paired shift, and at
 ss -40 C its loop does not settle before the end of PHI2: the coarse detector
 trips only about 11 mV before the null there, VX overshoots, the output diode's
 standing current falls to zero and the sink cannot bring VOUT back in time.
-Over the 30 mismatch samples at tt the largest error is 0.71 mV to 3.60 mV,
-13 of them above 2 mV. Candidate A's error at VCM with VREFT at VCM is 34 mV
+Over the 30 mismatch samples at tt the largest error is 0.91 mV to 3.51 mV,
+17 of them above 2 mV. The design is sensitive to small changes: splitting
+the sink's cascode into fingers of 8 um in place of 16 um (commit b6c30fe,
+to keep within the kit's 10 um a finger) moved the offsets by up to 0.4 mV
+and the largest error at tt 85 C from 1.77 mV to 2.20 mV, against the runs of
+commit 7b64b94. Candidate A's error at VCM with VREFT at VCM is 34 mV
 to 41 mV, beyond any trim range of the plan. The drift of both is the output
 offset at one end of the temperature range with the shift found at the other,
 from the linear relation of offset and shift that ``make offsets --drift``
 measures at each end. The printed end current of candidate A is taken after the detector has cut MI;
 MI carries 14 uA to 15 uA at tt when the detector fires.
 
-The output moves by -0.37 mV per mV of VREFT in candidate C at every corner
-but ss -40 C (-0.30), and by -0.29 mV/mV in candidate A, from the slopes that
+The output moves by -0.36 mV to -0.38 mV per mV of VREFT in candidate C at
+every corner but ss -40 C (-0.30), and by -0.29 mV/mV in candidate A, from the slopes that
 ``make offsets`` measures. Neither follows the detector's delay, which is the
 fault that the second reading raised against a trim of the null alone. By
 hand, the divider moves the null at VX by Cr/Cc = 0.126 of the VREFT shift
@@ -659,13 +664,16 @@ explained yet.
 -------------------------
 
 Candidate C is chosen. It meets the 2 mV residue row with the paired shift at
-five of the seven corners and the drift line in the tt process, where
-candidate A misses every line by a factor of ten or more. What it misses is
-given in ``signoff/pending`` with its figure: the ss process (drift 12.7 mV,
-no settling at -40 C), the spread over the input (about 1 mV to 2.4 mV against
-0.3 mV, mostly the remains of a ring of the fine loop at the end of the
-window, and about 0.4 mV from the output conductance of the fine source and
-the sink), the end of the transfer (10.5 ns against 10.0 ns) and the mismatch
-samples. One conversion costs 3.2 core-seconds on this machine for
+tt, tt -40 C and ff -40 C, and misses the drift line in the tt process by
+0.1 mV (0.60 mV against 0.5 mV), where candidate A misses every line by a
+factor of ten or more. What it misses is given in ``signoff/pending`` with its
+figure: the ss process (drift 12.6 mV, no settling at -40 C), the residue at
+85 C in tt and ff (2.20 mV and 2.36 mV), the spread over the input (0.94 mV to
+2.77 mV against 0.3 mV, mostly the remains of a ring of the fine loop at the
+end of the window, and about 0.4 mV from the output conductance of the fine
+source and the sink), the end of the transfer (10.5 ns against 10.0 ns) and
+the mismatch samples. The drift line is not a row of signoff, because it
+compares two corners, so its misses stand here and in the closing note of the
+study. One conversion costs 3.2 core-seconds on this machine for
 candidate C and 2.4 for candidate A (``signoff sim`` of the conversion bench,
 14 conversions a run), above the 2.5 s of the plan's budget for C.
