@@ -677,3 +677,126 @@ compares two corners, so its misses stand here and in the closing note of the
 study. One conversion costs 3.2 core-seconds on this machine for
 candidate C and 2.4 for candidate A (``signoff sim`` of the conversion bench,
 14 conversions a run), above the 2.5 s of the plan's budget for C.
+
+8.5 Attempts
+------------
+
+Every attempt of the study is listed in the tables with its figures at tt:
+the mean and the spread of the residue error over the twelve points at VREFT
+= VCM, and the latest settling time in the period (the window ends at
+24.6 ns). The runs were made with a scratch copy of the conversion bench
+(``conv.py`` and ``attempts.py`` of the study, ngspice 45, one thread, the
+kit's corner sections), which is not kept in the project; only the two final
+netlists are. The first table gives candidate A.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 52 36
+
+   * - Attempt
+     - Change
+     - Figures at tt
+   * - v1
+     - first cut: pair auto-zeroed from its output node, inverter-chain
+       detector
+     - mean 19.7 mV, spread 23.6 mV
+   * - a1
+     - both pair inputs held and auto-zeroed to a bias, ``dzcd_pre``
+     - mean 10.6 mV, spread 22.2 mV
+   * - a1x2, a1x3
+     - null moved down by a current at DX, keeper on VP
+     - spread 28.1 mV, 8 of 12 points without a trip
+   * - a2, a3
+     - feedback auto-zero with cascodes on both sides
+     - dropped on their figures
+   * - a4
+     - feedback auto-zero with an NMOS cascode on MR only
+     - mean 36.8 mV, spread 7.5 mV, every point trips
+   * - a5d0 to a5d6
+     - null moved down by a sink at N in PHI1
+     - offset falls, spread does not; points without a trip
+   * - a6a to a6d
+     - mirror sizes, larger Cc and Ch, wider pair
+     - spread 7.6 mV to 13.1 mV
+   * - a7
+     - S1 enlarged
+     - MI's gate no longer lags 0.5 ns
+   * - a8, c1a, c1c
+     - MI cut early on a copy of M32's current, a 3 uA source to the trip
+       (not candidate A proper)
+     - mean 21.3 mV, spread 7.4 mV, 9 of 12 points
+   * - a9, n2
+     - detector held in precharge until M32's copy falls
+     - spread 8.5 mV, then 4.5 mV; ss 85 C misses points
+   * - b1u0 to b1u20
+     - null moved up by a source at N in PHI1
+     - spread 5.9 mV to 9.7 mV
+   * - g, h1 to h4
+     - pair level VCM, cascode bias from a diode, MI 20/0.5 um
+     - mean 35.3 mV, spread 4.3 mV, end 9.5 ns
+   * - m2
+     - fast start of the bootstrapped switches
+     - spread 5.2 mV
+   * - r17
+     - final: tail 170 uA (``schematic/zcbc_stage_a.spice``)
+     - mean 36.0 mV, spread 3.9 mV, end 9.24 ns
+   * - r17d2 to r17d8
+     - null moved below the trip on r17
+     - spread 2.8 mV to 5.5 mV; points without a trip below the trip
+
+The second table gives candidate C, with the latest settling time in the
+period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 52 36
+
+   * - Attempt
+     - Change
+     - Figures at tt
+   * - A0
+     - first cut: fine source and copied sink through VOUT, coarse source
+       cut by ``dzcd_coarse``
+     - mean 48.1 mV, spread 310 mV, never settled
+   * - A1
+     - coarse cut on a copy of M32's current
+     - mean 1.6 mV, spread 22.0 mV
+   * - A2
+     - sink copied on an isolated node Q
+     - spread 5.98 mV, end 24.53 ns
+   * - A3
+     - output stage for its output conductance (DC runs)
+     - 0.1 uA to 0.6 uA over VOUT 0.3 V to 0.9 V
+   * - A4
+     - lower standing current, pair inputs shorted in the auto-zero
+     - eleven points within -3.4 mV to -1.2 mV, one 100 mV off
+   * - A5
+     - cascode on the output diode, loop transconductance measured
+     - G = 2.8 mA/V
+   * - A6
+     - coarse cut by the control block's state
+     - abandoned
+   * - A7
+     - coarse detector on VX, reference stepped to VDD
+     - spread 0.51 mV, end 24.35 ns (ideal biases)
+   * - A8
+     - low-power coarse detector
+     - spread 0.50 mV, end 24.28 ns (ideal biases)
+   * - A9
+     - bias sharing, clamp from a replica, detector blanked in PHI2I
+     - spread 0.53 mV, end 23.83 ns (ideal biases)
+   * - A10
+     - fast start of the bootstrapped switches
+     - spread 0.55 mV, end 23.85 ns (ideal biases)
+   * - A11
+     - every bias from devices, both pair drains cascoded
+     - spread 1.09 mV to 1.2 mV
+   * - A12
+     - corner robustness of the clamp and the detector
+     - ss -40 C stays at 8 mV to 12 mV of spread
+   * - A13
+     - final (``schematic/zcbc_stage.spice``)
+     - mean -7.82 mV, spread 1.25 mV, end 24.48 ns
+   * - A14
+     - gate stress of every device
+     - 1.41 V at most
