@@ -708,7 +708,7 @@ netlists are. The first table gives candidate A.
      - spread 28.1 mV, 8 of 12 points without a trip
    * - a2, a3
      - feedback auto-zero with cascodes on both sides
-     - dropped on their figures
+     - M31 in triode, null 8 mV to 13 mV above VCM (not kept)
    * - a4
      - feedback auto-zero with an NMOS cascode on MR only
      - mean 36.8 mV, spread 7.5 mV, every point trips
