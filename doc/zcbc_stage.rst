@@ -560,7 +560,9 @@ over ten seeds. The overshoot is what fails: the output mirror's gate node
 is about 230 fF, so MI still carries 14 uA to 15 uA when the detector fires
 and VX is already 11 mV to 17 mV past VCM. Moving the null below the trip, so
 that VX would reach it on the slow discharge of that node, left points where
-the detector never fired before the window closed.
+the detector never fired before the window closed. These figures come from
+the study's attempt r17 at tt, its ten open-loop mismatch seeds and its
+attempts r17d2 to r17d8 (section 8.5).
 
 Candidate C (``schematic/zcbc_stage.spice``) reached its form in fifteen
 recorded attempts. The changes that mattered were, in order: a coarse source
@@ -575,6 +577,8 @@ of VX at the start of PHI1 no longer unbalances it; a clamp on the output
 diode's node from a replica, which limits the fine source's current in the
 approach and stopped ringing at ff and -40 C; and bootstrapped switches whose
 gate driver is pulled to the bottom plate, which turn on about 1 ns sooner.
+The transconductances come from AC runs of the frozen end state of attempts
+A5 and A13, and the turn-on times from attempt A10 (section 8.5).
 
 8.3 Study figures
 -----------------
