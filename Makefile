@@ -14,7 +14,7 @@ PYTHON ?= $(VENV)/bin/python
 export PYTHON
 ENVIRONMENT := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all views lef test pytest rings model offsets signoff clean
+.PHONY: all views lef test pytest rings model trim-codes signoff clean
 
 all: views
 
@@ -43,10 +43,10 @@ model: $(ENVIRONMENT)
 	$(PYTHON) -m zapsampler.model
 	ngspice -b benches/ideal_vccs.sp
 
-# VREFT shift of each corner and mismatch sample, a generated file that is
+# Trim code of each corner and mismatch sample, a generated file that is
 # committed; its runs are long, so test does not make it
-offsets: $(ENVIRONMENT)
-	$(PYTHON) -m zapsampler.measure.offsets --jobs $(JOBS)
+trim-codes: $(ENVIRONMENT)
+	$(PYTHON) -m zapsampler.measure.trim_codes --jobs $(JOBS)
 
 # Every configuration runs, even after a failure, so that all verdicts print.
 signoff: views

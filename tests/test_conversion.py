@@ -1,5 +1,5 @@
 # ============================================================================
-# test_conversion.py              Conversion bench figures, shift file, driver
+# test_conversion.py              Conversion bench figures and driver
 # ============================================================================
 
 import os
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from zapsampler.measure import conversion, shift
+from zapsampler.measure import codes, conversion
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "conversion"
@@ -202,117 +202,6 @@ def test_log_option_fails_loudly(tmp_path, log):
 
 
 # ----------------------------------------------------------------------------
-# Shift file
-# ----------------------------------------------------------------------------
-
-HEADER = "process,temp_c,seed,shift_mv,run\n"
-
-
-def _shifts(tmp_path, text, name="vreft_shift.csv"):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
-
-
-def test_zero_case_holds_every_key():
-    table = shift.read(CASES / "vreft_shift.csv")
-    keys = {(process, temp, seed) for process in shift.PROCESSES for temp in shift.TEMPERATURES for seed in range(31)}
-    assert set(table) == keys and set(table.values()) == {0.0}
-
-
-def test_lookup_of_a_key(tmp_path):
-    path = _shifts(tmp_path, "# from a test\n" + HEADER + 'ss,85,12,-0.375,"trim, ss 85"\ntt,-40,0,1.5e-1,trim\n')
-    table = shift.read(path)
-    assert shift.lookup(table, "ss", 85, 12) == -0.375
-    assert shift.lookup(table, "tt", -40.0, 0) == 0.15
-
-
-@pytest.mark.parametrize("process, temp, seed", [("ss", 85, 13), ("ss", -40, 12), ("ff", 85, 12), ("ss", 85, 0),
-                                                 ("ss", 85.5, 12)])
-def test_missing_key_fails(tmp_path, process, temp, seed):
-    table = shift.read(_shifts(tmp_path, HEADER + "ss,85,12,-0.375,trim\n"))
-    with pytest.raises(shift.ShiftError, match=f"has no shift for {process} at {temp:g} C, seed {seed}"):
-        shift.lookup(table, process, temp, seed)
-
-
-def test_unknown_process_fails(tmp_path):
-    table = shift.read(_shifts(tmp_path, HEADER + "ss,85,12,-0.375,trim\n"))
-    with pytest.raises(shift.ShiftError, match="process 'sf' is not one of tt, ff, ss"):
-        shift.lookup(table, "sf", 85, 12)
-
-
-def test_duplicate_key_fails(tmp_path):
-    path = _shifts(tmp_path, HEADER + "ff,-40,3,0.1,trim\nff,85,3,0.2,trim\nff,-40,3,0.1,trim\n")
-    with pytest.raises(shift.ShiftError, match="gives ff at -40 C, seed 3 twice, on lines 2 and 4"):
-        shift.read(path)
-
-
-@pytest.mark.parametrize("text, problem", [
-    ("", "holds no header and no shifts"),
-    ("# only a comment\n", "holds no header and no shifts"),
-    (HEADER, "holds no shifts"),
-    ("process,temp,seed,shift_mv,run\ntt,27,0,0,trim\n", "header 'process,temp,seed,shift_mv,run', not"),
-    ("process,temp_c,seed,shift_mv\ntt,27,0,0\n", "header 'process,temp_c,seed,shift_mv', not"),
-    (HEADER + "tt,27,0,0\n", "line 2 has 4 fields, not 5"),
-    (HEADER + "tt,27,0,0,trim,more\n", "line 2 has 6 fields, not 5"),
-    (HEADER + "sf,27,0,0,trim\n", "process 'sf' is not one of tt, ff, ss"),
-    (HEADER + "tt,25,0,0,trim\n", "temp_c '25' is not one of -40, 27, 85"),
-    (HEADER + "tt,27.0,0,0,trim\n", "temp_c '27.0' is not one of"),
-    (HEADER + "tt,27,-1,0,trim\n", "seed '-1' is not 0"),
-    (HEADER + "tt,27,x,0,trim\n", "seed 'x' is not 0"),
-    (HEADER + "tt,27,0,0.1.2,trim\n", "shift_mv '0.1.2' is not a finite number"),
-    (HEADER + "tt,27,0,nan,trim\n", "shift_mv 'nan' is not a finite number"),
-    (HEADER + "tt,27,0,1e999,trim\n", "shift_mv '1e999' is not a finite number"),
-    (HEADER + "tt,27,0,0, \n", "line 2 does not say which run found the shift"),
-    (HEADER + 'tt,27,0,0,"trim\n', "line 2 is not a CSV row: unexpected end of data"),
-    (HEADER + 'tt,27,0,0,"trim"med\n', "line 2 is not a CSV row"),
-])
-def test_garbled_shift_file_fails(tmp_path, text, problem):
-    with pytest.raises(shift.ShiftError, match=problem):
-        shift.read(_shifts(tmp_path, text))
-
-
-def test_unreadable_shift_file_fails(tmp_path):
-    with pytest.raises(shift.ShiftError, match="cannot read the VREFT shift file"):
-        shift.read(tmp_path / "none.csv")
-    (tmp_path / "binary.csv").write_bytes(HEADER.encode() + b"tt,27,0,\xff,trim\n")
-    with pytest.raises(shift.ShiftError, match="cannot read the VREFT shift file"):
-        shift.read(tmp_path / "binary.csv")
-
-
-@pytest.mark.parametrize("temp, paired", [(-40, 85), (85, -40), (27, -40), ("-40.0", 85), ("85", -40)])
-def test_pairing_rule(temp, paired):
-    assert shift.paired_temperature(temp) == paired
-
-
-@pytest.mark.parametrize("temp", [125, 0, 26.9, -40.5, "cold", None, float("nan")])
-def test_unknown_temperature_has_no_pair(temp):
-    with pytest.raises(shift.ShiftError, match="no shift is paired with"):
-        shift.paired_temperature(temp)
-
-
-def test_paired_shift_takes_the_other_end(tmp_path):
-    path = _shifts(tmp_path, HEADER + "ff,-40,0,1.0,trim\nff,85,0,2.0,trim\ntt,-40,4,3.0,trim\ntt,27,4,4.0,trim\n")
-    assert shift.paired_shift(path, "ff", -40, 0) == 2.0
-    assert shift.paired_shift(path, "ff", 85, 0) == 1.0
-    assert shift.paired_shift(path, "tt", 27, 4) == 3.0
-    with pytest.raises(shift.ShiftError, match=r"no shift for tt at 85 C, seed 4 \(a run at tt -40 C applies"):
-        shift.paired_shift(path, "tt", -40, 4)
-
-
-@pytest.mark.parametrize("text, seed", [("", 0), ("1", 1), ("30", 30)])
-def test_seed_key(text, seed):
-    assert shift.seed_key(text) == seed
-
-
-@pytest.mark.parametrize("text, problem", [(None, "SIGNOFF_SEED is not set"), ("0", "neither empty"),
-                                           ("-1", "neither empty"), ("3.0", "neither empty"), (" ", "neither empty")])
-def test_bad_seed_fails(text, problem):
-    with pytest.raises(shift.ShiftError, match=problem):
-        shift.seed_key(text)
-
-
-# ----------------------------------------------------------------------------
 # Driver on the stand-in deck
 # ----------------------------------------------------------------------------
 
@@ -329,8 +218,17 @@ def _environ(tmp_path, process="tt", temp="27", seed=""):
                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
 
 
-def _drive(environ, template=CASES / "stand_in.sp", shifts=CASES / "vreft_shift.csv"):
-    return conversion.main(["--template", str(template), "--shifts", str(shifts)], environ=environ)
+def _drive(environ, template=CASES / "stand_in.sp", table=CASES / "trim_codes.csv"):
+    return conversion.main(["--template", str(template), "--codes", str(table)], environ=environ)
+
+
+HEADER = "process,temp_c,seed,code,offset_mv,step_min_mv,step_max_mv,run\n"
+
+
+def _file(tmp_path, text, name="trim_codes.csv"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
 
 
 def _printed(capsys):
@@ -339,8 +237,9 @@ def _printed(capsys):
 
 
 def test_stand_in_by_hand(tmp_path, capsys):
-    # errors 0.002 x ideal + 0.5 mV over ideal residues from -298 to 298 mV;
-    # the end is 5 ns + 298 / 100 and the current 25 uA + 298 / 100 at the largest
+    # code 8 everywhere: errors 0.002 x ideal + 0.5 mV over ideal residues from
+    # -298 to 298 mV; the end is 5 ns + 298 / 100 and the current 25 uA + 298 / 100
+    # at the largest
     environ = _environ(tmp_path)
     assert _drive(environ) == 0
     printed, _ = _printed(capsys)
@@ -351,25 +250,47 @@ def test_stand_in_by_hand(tmp_path, capsys):
     deck = (folder / "conversion.sp").read_text().splitlines()
     assert deck[0] == (CASES / "stand_in.sp").read_text().splitlines()[0]
     assert deck[1:4] == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "cells.spice"}"',
-                         ".param vreft_shift_mv = 0.0"]
+                         ".param trim_code = 8"]
     assert (folder / "run.log").read_text().count("\nconversion point=") == 12
     assert (folder / ".spiceinit").read_text().startswith("set num_threads=1\n")
 
 
-def test_paired_shift_reaches_the_deck(tmp_path, capsys):
-    # ff -40 C takes the shift found at 85 C: errors from -0.096 - 1.5 to 1.096 - 1.5 mV
-    shifts = _shifts(tmp_path, HEADER + "ff,-40,0,7.0,trim\nff,85,0,-1.5,trim\nff,-40,2,9.0,trim\n")
-    assert _drive(_environ(tmp_path, "ff", "-40"), shifts=shifts) == 0
+@pytest.mark.parametrize("temp, code, error", [
+    ("-40", 5, 1.596),       # code 5 found at 85 C: errors from -0.096 - 1.5 to 1.096 - 1.5 mV
+    ("85", 11, 2.596),       # code 11 found at -40 C: errors from -0.096 + 1.5 to 1.096 + 1.5 mV
+])
+def test_paired_code_reaches_the_deck(tmp_path, capsys, temp, code, error):
+    table = _file(tmp_path, HEADER + "ff,-40,0,11,0,0.5,0.5,trim\nff,85,0,5,0,0.5,0.5,trim\n"
+                                     "ff,-40,2,14,0,0.5,0.5,trim\n")
+    environ = _environ(tmp_path, "ff", temp)
+    assert _drive(environ, table=table) == 0
     printed, _ = _printed(capsys)
-    assert printed["error_mv"] == pytest.approx(1.596, abs=1e-9)
+    assert printed["error_mv"] == pytest.approx(error, abs=1e-9)
     assert printed["spread_mv"] == pytest.approx(1.192, abs=1e-9)
+    deck = (Path(environ["SIGNOFF_DIR"]) / "conversion.sp").read_text().splitlines()
+    assert deck[3] == f".param trim_code = {code}"
 
 
 def test_sample_takes_its_own_seed(tmp_path, capsys):
-    shifts = _shifts(tmp_path, HEADER + "tt,-40,0,0.0,trim\ntt,-40,3,0.25,trim\ntt,27,3,5.0,trim\n")
-    assert _drive(_environ(tmp_path, "tt", "27", "3"), shifts=shifts) == 0
+    # tt 27 C takes the code of its seed found at -40 C, 10: errors up to 1.096 + 1.0 mV
+    table = _file(tmp_path, HEADER + "tt,-40,0,8,0,0.5,0.5,trim\ntt,-40,3,10,0,0.5,0.5,trim\n"
+                                     "tt,85,3,0,0,0.5,0.5,trim\n")
+    assert _drive(_environ(tmp_path, "tt", "27", "3"), table=table) == 0
     printed, _ = _printed(capsys)
-    assert printed["error_mv"] == pytest.approx(1.346, abs=1e-9)
+    assert printed["error_mv"] == pytest.approx(2.096, abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_end_codes_reach_the_deck(tmp_path, code):
+    deck = conversion.write_deck(CASES / "stand_in.sp", "header.spice", "cells.spice", code, tmp_path / "deck.sp")
+    assert deck.read_text().splitlines()[3] == f".param trim_code = {code}"
+
+
+@pytest.mark.parametrize("code", [-1, 16, 2.5, 8.0, True, "8", None])
+def test_deck_refuses_a_code_outside_the_range(tmp_path, code):
+    with pytest.raises(conversion.MeasureError, match=f"trim code {code!r} is not an integer from 0 to 15"):
+        conversion.write_deck(CASES / "stand_in.sp", "header.spice", "cells.spice", code, tmp_path / "deck.sp")
+    assert not (tmp_path / "deck.sp").exists()
 
 
 def test_signoff_start_up_file_is_used_as_given(tmp_path, capsys):
@@ -403,7 +324,7 @@ def test_fake_ngspice_is_read(tmp_path, capsys):
 def _template(tmp_path, old, new):
     text = (CASES / "stand_in.sp").read_text()
     assert text.count(old) == 1
-    return _shifts(tmp_path, text.replace(old, new), "template.sp")
+    return _file(tmp_path, text.replace(old, new), "template.sp")
 
 
 @pytest.mark.parametrize("case, problem", [
@@ -411,11 +332,13 @@ def _template(tmp_path, old, new):
     ("no_ngspice", "cannot start ngspice"),
     ("error_line", 'holds an ngspice error: Error: RHS "nosuch + 1" invalid'),
     ("unknown_cell", "ngspice exited with status 1"),
-    ("no_parameter", "never uses vreft_shift_mv"),
-    ("own_parameter", "sets vreft_shift_mv itself"),
+    ("no_parameter", "never uses trim_code"),
+    ("own_parameter", "sets trim_code itself"),
     ("no_template", "cannot read the bench template"),
-    ("missing_key", "has no shift for tt at -40 C, seed 31"),
-    ("temperature", "no shift is paired with 50.0 C"),
+    ("missing_key", "has no code for tt at -40 C, seed 31"),
+    ("no_table", "cannot read the trim code table"),
+    ("garbled_table", "code '16' is not a trim code from 0 to 15"),
+    ("temperature", "no trim code is paired with 50.0 C"),
     ("temperature_text", "SIGNOFF_TEMP = '27C' is not a temperature"),
     ("process", "SIGNOFF_PROCESS = 'sf' is not one of tt, ff, ss"),
     ("seed", "SIGNOFF_SEED = '0' is neither empty"),
@@ -428,7 +351,7 @@ def _template(tmp_path, old, new):
     ("unwritable_deck", "Is a directory"),
 ])
 def test_driver_fails_loudly(tmp_path, capsys, case, problem):
-    environ, template, shifts = _environ(tmp_path), CASES / "stand_in.sp", CASES / "vreft_shift.csv"
+    environ, template, table = _environ(tmp_path), CASES / "stand_in.sp", CASES / "trim_codes.csv"
     if case in ("exit", "no_ngspice"):
         environ["PATH"] = _fake_ngspice(tmp_path, 3) if case == "exit" else str(tmp_path)
     elif case == "error_line":
@@ -436,13 +359,17 @@ def test_driver_fails_loudly(tmp_path, capsys, case, problem):
     elif case == "unknown_cell":
         template = _template(tmp_path, "Vin    in    0 0\n", "Vin    in    0 0\nXstage in 0 zcbc_stage\n")
     elif case == "no_parameter":
-        template = _template(tmp_path, "Vshift shift 0 {vreft_shift_mv}", "Vshift shift 0 0")
+        template = _template(tmp_path, "Vtrim  trim  0 {trim_code}", "Vtrim  trim  0 8")
     elif case == "own_parameter":
-        template = _template(tmp_path, ".param gain      = 1.002", ".param gain = 1.002 vreft_shift_mv = 0")
+        template = _template(tmp_path, ".param gain      = 1.002", ".param gain = 1.002 trim_code = 8")
     elif case == "no_template":
         template = tmp_path / "none.sp"
     elif case == "missing_key":
         environ |= {"SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "31"}
+    elif case == "no_table":
+        table = tmp_path / "none.csv"
+    elif case == "garbled_table":
+        table = _file(tmp_path, HEADER + "tt,-40,0,16,0,0.5,0.5,trim\n")
     elif case == "temperature":
         environ["SIGNOFF_TEMP"] = "50"
     elif case == "temperature_text":
@@ -465,7 +392,7 @@ def test_driver_fails_loudly(tmp_path, capsys, case, problem):
         del environ["PDK_ROOT"]
     elif case == "unwritable_deck":
         (Path(environ["SIGNOFF_DIR"]) / "conversion.sp").mkdir()
-    assert _drive(environ, template, shifts) == 1
+    assert _drive(environ, template, table) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("conversion: ") and problem in captured.err
@@ -474,7 +401,7 @@ def test_driver_fails_loudly(tmp_path, capsys, case, problem):
 def test_driver_as_signoff_runs_it(tmp_path):
     environ = _environ(tmp_path, "ss", "85", "")
     command = [sys.executable, "-m", "zapsampler.measure.conversion",
-               "--template", str(CASES / "stand_in.sp"), "--shifts", str(CASES / "vreft_shift.csv")]
+               "--template", str(CASES / "stand_in.sp"), "--codes", str(CASES / "trim_codes.csv")]
     done = subprocess.run(command, cwd=ROOT, env=environ, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["error_mv", "spread_mv", "end_ns", "end_ua",

@@ -12,15 +12,15 @@ import sys
 from pathlib import Path
 
 from .. import kit
-from . import shift
+from . import codes
 
 VREF_MV      = 600.0
 THRESHOLD_MV = VREF_MV / 4
 POINTS       = tuple(range(1, 13))
 FIELDS       = ("point", "vin_mv", "decision", "vres_mv", "end_ns", "end_ua")
-PARAMETER    = "vreft_shift_mv"
+PARAMETER    = "trim_code"
 TEMPLATE     = Path("benches/conversion.sp")
-SHIFTS       = Path("signoff/vreft_shift.csv")
+CODES        = Path("signoff/trim_codes.csv")
 DECK         = "conversion.sp"
 LOG          = "run.log"
 
@@ -194,20 +194,22 @@ def _file(environ, name):
     return path
 
 
-def write_deck(template, header, netlist, shift_mv, path):
-    """The template with the corner, the circuit and the shift placed after its title line."""
+def write_deck(template, header, netlist, code, path):
+    """The template with the corner, the circuit and the trim code placed after its title line."""
+    if isinstance(code, bool) or not isinstance(code, int) or code not in codes.CODES:
+        raise MeasureError(f"trim code {code!r} is not an integer from {codes.CODES[0]} to {codes.CODES[-1]}")
     try:
         text = Path(template).read_text()
     except (OSError, UnicodeDecodeError) as problem:
         raise MeasureError(f"cannot read the bench template {template}: {problem}") from None
     if not re.search(rf"\b{PARAMETER}\b", text, re.I):
-        raise MeasureError(f"the bench template {template} never uses {PARAMETER}, so the shift would not apply")
+        raise MeasureError(f"the bench template {template} never uses {PARAMETER}, so the trim would not apply")
     if re.search(rf"^\s*\.param\b.*\b{PARAMETER}\s*=", text, re.I | re.M):
         raise MeasureError(f"the bench template {template} sets {PARAMETER} itself")
 
     # ngspice takes the first line as the title, so the includes go after it
     title, _, body = text.partition("\n")
-    lines = [title, f'.include "{header}"', f'.include "{netlist}"', f".param {PARAMETER} = {shift_mv + 0.0!r}", body]
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', f".param {PARAMETER} = {code}", body]
     Path(path).write_text("\n".join(lines))
     return Path(path)
 
@@ -233,7 +235,7 @@ def ngspice_environment(environ, folder):
     return environment | {"SPICE_USERINIT_DIR": str(folder), "PDK": kit.KIT_FOLDERS[process_kit.name]}
 
 
-def simulate(environ, template=TEMPLATE, shifts=SHIFTS):
+def simulate(environ, template=TEMPLATE, table=CODES):
     """Run the conversion deck at signoff's corner and sample; returns the log's path."""
     text = environ.get("SIGNOFF_DIR")
     if not text or not Path(text).is_dir():
@@ -242,16 +244,16 @@ def simulate(environ, template=TEMPLATE, shifts=SHIFTS):
     header, netlist = _file(environ, "SIGNOFF_HEADER"), _file(environ, "SIGNOFF_NETLIST")
 
     process = environ.get("SIGNOFF_PROCESS")
-    if process not in shift.PROCESSES:
-        raise MeasureError(f"SIGNOFF_PROCESS = {process!r} is not one of {', '.join(shift.PROCESSES)}")
+    if process not in codes.PROCESSES:
+        raise MeasureError(f"SIGNOFF_PROCESS = {process!r} is not one of {', '.join(codes.PROCESSES)}")
     text = environ.get("SIGNOFF_TEMP")
     try:
         temp = float(text)
     except (TypeError, ValueError):
         raise MeasureError(f"SIGNOFF_TEMP = {text!r} is not a temperature") from None
-    shift_mv = shift.paired_shift(shifts, process, temp, shift.seed_key(environ.get("SIGNOFF_SEED")))
+    code = codes.paired_code(table, process, temp, codes.seed_key(environ.get("SIGNOFF_SEED")))
 
-    write_deck(template, header.resolve(), netlist.resolve(), shift_mv, folder / DECK)
+    write_deck(template, header.resolve(), netlist.resolve(), code, folder / DECK)
     environment = ngspice_environment(environ, folder)
     try:
         done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment,
@@ -270,13 +272,13 @@ def main(argv=None, environ=None):
                                      description="Run the conversion bench at signoff's corner and print its figures.")
     parser.add_argument("--log", type=Path, help="only reduce this bench log")
     parser.add_argument("--template", type=Path, default=TEMPLATE, help=f"bench template (default {TEMPLATE})")
-    parser.add_argument("--shifts", type=Path, default=SHIFTS, help=f"VREFT shift file (default {SHIFTS})")
+    parser.add_argument("--codes", type=Path, default=CODES, help=f"trim code table (default {CODES})")
     options = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
     try:
-        log = options.log if options.log is not None else simulate(environ, options.template, options.shifts)
+        log = options.log if options.log is not None else simulate(environ, options.template, options.codes)
         printed = reduce_log(log)
-    except (MeasureError, shift.ShiftError, OSError) as problem:
+    except (MeasureError, codes.CodeError, OSError) as problem:
         print(f"conversion: {problem}", file=sys.stderr)
         return 1
     for name, value in printed:

@@ -1,18 +1,18 @@
 * stand_in.sp  Conversion bench stand-in with a known gain error and offset
 * ----------------------------------------------------------------------------
 * Node voltages carry millivolts. The residue is 1.002 (2 Vin - D Vref) plus
-* an offset of 0.5 mV and the VREFT shift. With R the ideal residue, the
-* transfer ends at 5 + |R| / 100 ns, at 25 - R / 100 uA.
+* an offset of 0.5 mV, and moves 0.5 mV a trim code from code 8. With R the
+* ideal residue, the transfer ends at 5 + |R| / 100 ns, at 25 - R / 100 uA.
 
 .param gain      = 1.002
 .param offset_mv = 0.5
 
 Vin    in    0 0
 Vdac   dac   0 0
-Vshift shift 0 {vreft_shift_mv}
+Vtrim  trim  0 {trim_code}
 
 Bideal ideal 0 V = 2 * v(in) - 600 * v(dac)
-Bres   res   0 V = {gain} * v(ideal) + {offset_mv} + v(shift)
+Bres   res   0 V = {gain} * v(ideal) + {offset_mv} + 0.5 * (v(trim) - 8)
 Bend   end   0 V = 5 + abs(v(ideal)) / 100
 Bcur   cur   0 V = 25 - v(ideal) / 100
 

@@ -12,6 +12,14 @@
 .param res_mv = 0.1
 .ENDL res_bcs
 
+.LIB res_bcs_mismatch
+.param res_mv = 0.1
+.ENDL res_bcs_mismatch
+
 .LIB res_wcs
 .param res_mv = -0.1
 .ENDL res_wcs
+
+.LIB res_wcs_mismatch
+.param res_mv = -0.1
+.ENDL res_wcs_mismatch

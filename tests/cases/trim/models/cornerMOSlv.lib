@@ -12,6 +12,14 @@
 .param process_mv = 2.0
 .ENDL mos_ff
 
+.LIB mos_ff_mismatch
+.param process_mv = 2.5
+.ENDL mos_ff_mismatch
+
 .LIB mos_ss
 .param process_mv = -3.0
 .ENDL mos_ss
+
+.LIB mos_ss_mismatch
+.param process_mv = -2.5
+.ENDL mos_ss_mismatch

@@ -9,5 +9,11 @@
 .LIB cap_bcs
 .ENDL cap_bcs
 
+.LIB cap_bcs_mismatch
+.ENDL cap_bcs_mismatch
+
 .LIB cap_wcs
 .ENDL cap_wcs
+
+.LIB cap_wcs_mismatch
+.ENDL cap_wcs_mismatch

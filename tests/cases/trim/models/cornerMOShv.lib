@@ -9,5 +9,11 @@
 .LIB mos_ff
 .ENDL mos_ff
 
+.LIB mos_ff_mismatch
+.ENDL mos_ff_mismatch
+
 .LIB mos_ss
 .ENDL mos_ss
+
+.LIB mos_ss_mismatch
+.ENDL mos_ss_mismatch

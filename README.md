@@ -11,7 +11,7 @@ Two commands are used, from the repository root.
 | `make` | builds every view into `build/`: PCell leaves (`build/leaves/`), GDS, SPICE and LEF of every cell |
 | `make test` | runs pytest and the ring rule check on every built GDS, then `signoff run` on every configuration in `signoff/` |
 
-`make rings` runs the ring rule check alone, and `make model` prints the stage's design table (`python -m zapsampler.model`, which takes `--set SECTION.NAME=VALUE` to try a change) and runs its ideal-VCCS reference bench. `make lef` copies the built LEF views over the committed ones in `lef/`. `make offsets` measures the stage's output offset at each corner and mismatch sample and writes `signoff/vreft_shift.csv`, the VREFT shift that the conversion bench applies (a generated file, committed with its generator, `zapsampler/measure/offsets.py`); `JOBS=N` sets the number of ngspice runs at once. The committed views must equal the built ones, which sign-off checks.
+`make rings` runs the ring rule check alone, and `make model` prints the stage's design table (`python -m zapsampler.model`, which takes `--set SECTION.NAME=VALUE` to try a change) and runs its ideal-VCCS reference bench. `make lef` copies the built LEF views over the committed ones in `lef/`. `make trim-codes` runs the trim bench at each process, at -40 C and 85 C, with and without mismatch, and writes `signoff/trim_codes.csv`, the trim code whose output offset is nearest zero (a generated file, committed with its generator, `zapsampler/measure/trim_codes.py`). The conversion bench applies the code found at the other end of the temperature range. `JOBS=N` sets the number of ngspice runs at once. The committed views must equal the built ones, which sign-off checks.
 
 ## 2. Sign-off
 
