@@ -3,16 +3,25 @@
 * Two warm-up conversions, then twelve points, one a 25 ns period, in an order
 * that alternates between the ends: both ends, each threshold from both sides
 * and points between. The bench samples the input onto the bottom plates and
-* gives the decision of an ideal sub-ADC; VREFT is VCM moved by the shift that
-* the bench driver reads from the calibration file.
+* gives the decision of an ideal sub-ADC. The trim code is the one that the
+* bench driver reads from the calibration table.
 
 * supplies and references
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.6
 Vrefp vrefp 0 1.2
 Vrefn vrefn 0 0
-Vreft vreft 0 {0.6 + 1e-3 * vreft_shift_mv}
 Ibias vdd ibias 10u
+
+* trim code, TRIM0 the least significant bit
+.param trim_bit0 = {trim_code - 2 * floor(trim_code / 2)}
+.param trim_bit1 = {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param trim_bit2 = {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param trim_bit3 = {floor(trim_code / 8)}
+Vtrim0 trim0 0 {1.2 * trim_bit0}
+Vtrim1 trim1 0 {1.2 * trim_bit1}
+Vtrim2 trim2 0 {1.2 * trim_bit2}
+Vtrim3 trim3 0 {1.2 * trim_bit3}
 
 * clock phases, 20 ps edges
 Vphi1e phi1e 0 pulse(1.2 0 11.89n 20p 20p 13.08n 25n)
@@ -46,7 +55,8 @@ Ssample2 b2 vin phi1 0 sampler
 * next stage's sampling capacitors
 Cload vout 0 1p
 
-Xdut vdd 0 vcm vrefp vrefn vreft b1 b2 vout dp dn phi1e phi1 phi2 phi2i ibias zcbc_stage
+Xdut vdd 0 vcm vrefp vrefn b1 b2 vout dp dn phi1e phi1 phi2 phi2i ibias trim0 trim1 trim2 trim3
++ zcbc_stage
 
 .control
 save all @n.xdut.xmi.nsg13_lv_pmos[ids]

@@ -2,9 +2,10 @@
 * ----------------------------------------------------------------------------
 * The stage is its charge-transfer core for now: sampling capacitors, the
 * bootstrapped top-plate switch, the DAC and flip-around switches, the preset,
-* the current control block with a fine source and a copied sink, and a coarse
-* source cut by its own detector. The input switch, sub-ADC, trim and clock
-* buffers are not drawn yet; the benches drive B1 and B2 and give DP and DN.
+* the current control block with a fine source and a copied sink, a coarse
+* source cut by its own detector, and the trim of the reference. The input
+* switch, sub-ADC and clock buffers are not drawn yet; the benches drive B1
+* and B2 and give DP and DN.
 
 .subckt inv1 A Y VDD VSS
 XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -71,11 +72,104 @@ XMdum VX PHIB VX VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 .ends tpsw
 
 * ============================================================================
+* Trim of the reference: resistor string and 16:1 selector
+* ============================================================================
+.subckt trim_ref VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREFT
+
+* code inverters
+Xib0 TRIM0 TB0 VDD VSS inv1
+Xib1 TRIM1 TB1 VDD VSS inv1
+Xib2 TRIM2 TB2 VDD VSS inv1
+Xib3 TRIM3 TB3 VDD VSS inv1
+
+* string of equal units: 16 below the taps, 16 tap steps of four units in
+* parallel, 9 above the taps
+XRlo0 R1 VSS VSS rppd w=0.5u l=5.1u m=1
+XRlo1 R2 R1 VSS rppd w=0.5u l=5.1u m=1
+XRlo2 R3 R2 VSS rppd w=0.5u l=5.1u m=1
+XRlo3 R4 R3 VSS rppd w=0.5u l=5.1u m=1
+XRlo4 R5 R4 VSS rppd w=0.5u l=5.1u m=1
+XRlo5 R6 R5 VSS rppd w=0.5u l=5.1u m=1
+XRlo6 R7 R6 VSS rppd w=0.5u l=5.1u m=1
+XRlo7 R8 R7 VSS rppd w=0.5u l=5.1u m=1
+XRlo8 R9 R8 VSS rppd w=0.5u l=5.1u m=1
+XRlo9 R10 R9 VSS rppd w=0.5u l=5.1u m=1
+XRlo10 R11 R10 VSS rppd w=0.5u l=5.1u m=1
+XRlo11 R12 R11 VSS rppd w=0.5u l=5.1u m=1
+XRlo12 R13 R12 VSS rppd w=0.5u l=5.1u m=1
+XRlo13 R14 R13 VSS rppd w=0.5u l=5.1u m=1
+XRlo14 R15 R14 VSS rppd w=0.5u l=5.1u m=1
+XRlo15 T0 R15 VSS rppd w=0.5u l=5.1u m=1
+XRf0 T1 T0 VSS rppd w=0.5u l=5.1u m=4
+XRf1 T2 T1 VSS rppd w=0.5u l=5.1u m=4
+XRf2 T3 T2 VSS rppd w=0.5u l=5.1u m=4
+XRf3 T4 T3 VSS rppd w=0.5u l=5.1u m=4
+XRf4 T5 T4 VSS rppd w=0.5u l=5.1u m=4
+XRf5 T6 T5 VSS rppd w=0.5u l=5.1u m=4
+XRf6 T7 T6 VSS rppd w=0.5u l=5.1u m=4
+XRf7 T8 T7 VSS rppd w=0.5u l=5.1u m=4
+XRf8 T9 T8 VSS rppd w=0.5u l=5.1u m=4
+XRf9 T10 T9 VSS rppd w=0.5u l=5.1u m=4
+XRf10 T11 T10 VSS rppd w=0.5u l=5.1u m=4
+XRf11 T12 T11 VSS rppd w=0.5u l=5.1u m=4
+XRf12 T13 T12 VSS rppd w=0.5u l=5.1u m=4
+XRf13 T14 T13 VSS rppd w=0.5u l=5.1u m=4
+XRf14 T15 T14 VSS rppd w=0.5u l=5.1u m=4
+XRf15 FH T15 VSS rppd w=0.5u l=5.1u m=4
+XRhi0 H1 FH VSS rppd w=0.5u l=5.1u m=1
+XRhi1 H2 H1 VSS rppd w=0.5u l=5.1u m=1
+XRhi2 H3 H2 VSS rppd w=0.5u l=5.1u m=1
+XRhi3 H4 H3 VSS rppd w=0.5u l=5.1u m=1
+XRhi4 H5 H4 VSS rppd w=0.5u l=5.1u m=1
+XRhi5 H6 H5 VSS rppd w=0.5u l=5.1u m=1
+XRhi6 H7 H6 VSS rppd w=0.5u l=5.1u m=1
+XRhi7 H8 H7 VSS rppd w=0.5u l=5.1u m=1
+XRhi8 VDD H8 VSS rppd w=0.5u l=5.1u m=1
+
+* selector tree, code K takes tap TK
+Xs0e0 A0 T0 TB0 TRIM0 VDD VSS tg
+Xs0o0 A0 T1 TRIM0 TB0 VDD VSS tg
+Xs0e1 A1 T2 TB0 TRIM0 VDD VSS tg
+Xs0o1 A1 T3 TRIM0 TB0 VDD VSS tg
+Xs0e2 A2 T4 TB0 TRIM0 VDD VSS tg
+Xs0o2 A2 T5 TRIM0 TB0 VDD VSS tg
+Xs0e3 A3 T6 TB0 TRIM0 VDD VSS tg
+Xs0o3 A3 T7 TRIM0 TB0 VDD VSS tg
+Xs0e4 A4 T8 TB0 TRIM0 VDD VSS tg
+Xs0o4 A4 T9 TRIM0 TB0 VDD VSS tg
+Xs0e5 A5 T10 TB0 TRIM0 VDD VSS tg
+Xs0o5 A5 T11 TRIM0 TB0 VDD VSS tg
+Xs0e6 A6 T12 TB0 TRIM0 VDD VSS tg
+Xs0o6 A6 T13 TRIM0 TB0 VDD VSS tg
+Xs0e7 A7 T14 TB0 TRIM0 VDD VSS tg
+Xs0o7 A7 T15 TRIM0 TB0 VDD VSS tg
+Xs1e0 B0 A0 TB1 TRIM1 VDD VSS tg
+Xs1o0 B0 A1 TRIM1 TB1 VDD VSS tg
+Xs1e1 B1 A2 TB1 TRIM1 VDD VSS tg
+Xs1o1 B1 A3 TRIM1 TB1 VDD VSS tg
+Xs1e2 B2 A4 TB1 TRIM1 VDD VSS tg
+Xs1o2 B2 A5 TRIM1 TB1 VDD VSS tg
+Xs1e3 B3 A6 TB1 TRIM1 VDD VSS tg
+Xs1o3 B3 A7 TRIM1 TB1 VDD VSS tg
+Xs2e0 C0 B0 TB2 TRIM2 VDD VSS tg
+Xs2o0 C0 B1 TRIM2 TB2 VDD VSS tg
+Xs2e1 C1 B2 TB2 TRIM2 VDD VSS tg
+Xs2o1 C1 B3 TRIM2 TB2 VDD VSS tg
+Xs3e VREFT C0 TB3 TRIM3 VDD VSS tg
+Xs3o VREFT C1 TRIM3 TB3 VDD VSS tg
+.ends trim_ref
+
+* ============================================================================
 * Current control block: NMOS pair, both drains cascoded, AC-held inputs
 * ============================================================================
 .subckt ccb VX W M DX AZ AZB NBIAS VB VCAS VCP VDD VSS
 XCc VX GX cap_cmim w=24u l=24u m=1
-XCr W GX cap_cmim w=8.485u l=8.485u m=1
+XCr W GX cap_cmim w=3.46u l=3.46u m=1
+* The rest of the input node's capacitance goes to VSS through a resistor. Its
+* zero near 120 MHz keeps the fine loop settling; a plain capacitor, or twice
+* the resistance, leaves several times the residue spread over the input.
+XCx GX WX cap_cmim w=7.73u l=7.73u m=1
+XRx WX VSS VSS rppd w=0.5u l=27u
 XCh GR VSS cap_cmim w=25.46u l=25.46u m=1
 XMt TAIL NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=12
 XMx MX GX TAIL VSS sg13_lv_nmos w=80u l=0.25u ng=16 m=1
@@ -96,7 +190,8 @@ XMx0 DX NBIAS VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 * ============================================================================
 * Charge-transfer core, candidate C
 * ============================================================================
-.subckt zcbc_stage VDD VSS VCM VREFP VREFN VREFT B1 B2 VOUT DP DN PHI1E PHI1 PHI2 PHI2I IBIAS
+.subckt zcbc_stage VDD VSS VCM VREFP VREFN B1 B2 VOUT DP DN PHI1E PHI1 PHI2 PHI2I IBIAS
++ TRIM0 TRIM1 TRIM2 TRIM3
 Xi1 PHI1E PHI1EB VDD VSS inv4
 Xi2 PHI2 PHI2B VDD VSS inv4
 * copy clock, PHI1 delayed by two inverters
@@ -138,8 +233,12 @@ Xsz B1 VCM SZ VDD VSS bsw
 Xszt B1 VCM SZ SZB VDD VSS tg_big
 Xfl B2 VOUT PHI2 PHI2B VDD VSS tg_flip
 XMpre VOUT PHI2I VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-Xw1 W VCM PHI2B PHI2 VDD VSS tg
-Xw2 W VREFT PHI2 PHI2B VDD VSS tg
+* W takes the trim tap while the block auto-zeroes and VCM during the transfer.
+* The string cannot hold W against the pair input's swing in PHI2, and VCM can,
+* so the tap is sampled in PHI1 and the step back to VCM shifts the null.
+Xw1 W VREFT PHI2B PHI2 VDD VSS tg4
+Xw2 W VCM PHI2 PHI2B VDD VSS tg4
+Xtrim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 VREFT trim_ref
 Xccb VX W M DX PHI1E PHI1EB IBIAS VB VCAS VCP VDD VSS ccb
 * low clamp of M, gate from a half-size M32 replica and a follower replica
 XMcl VDD VCL M VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1

@@ -142,6 +142,12 @@ def paired_code(path, process, temp, sample):
                         f"the code found at {paired} C)") from None
 
 
+def pending_key(key):
+    """Key of the open-items row that lists a code at an end of the range."""
+    process, temp, sample = key
+    return f"trim_end:{process}_{temp}C:seed_{sample}"
+
+
 def end_codes(table):
     """Keys, in table order, whose code is at an end of the range."""
     return [key for key, entry in table.items() if entry.code in (CODES[0], CODES[-1])]
