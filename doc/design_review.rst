@@ -187,18 +187,19 @@ current, against 3 (case 3), as ``doc/zcbc_stage.rst`` gives. Each stands as a r
      - The trim shifts the detector reference and the control-block reference
        together, and delta between them stays fixed and small.
      - Fixed. VREFT enters both pair inputs of candidate C through a
-       capacitor divider, and the output moves -0.36 mV to -0.38 mV a mV of
-       VREFT, measured by ``make offsets``.
+       capacitor divider, and the output moved -0.36 mV to -0.38 mV a mV of
+       VREFT (the study's ``make offsets``); with the trim, each code moves
+       the output by a ratio-defined step (stage datasheet, section 9).
    * - 2
      - A calibration table keyed by corner loads a fresh code at each
        temperature, so the drift of a die calibrated cold and then warmed is
        never tested, and 0.6 mV of drift breaks the 2 mV limit.
      - Codes are keyed by process and mismatch seed, found at one temperature
        and used at every temperature of that process.
-     - Fixed. The conversion bench applies the shift of its process and
-       seed found at the other end of the range (the pairing rule is tested
-       in ``tests/test_conversion.py``); the trim codes follow in the trim
-       work.
+     - Fixed. The conversion bench applies the trim code of its process and
+       seed found at the other end of the range, from the table that ``make
+       trim-codes`` writes (the pairing rule is tested in
+       ``tests/test_trim.py``).
    * - 3
      - The loop bandwidth G beta / C_out is 3.5 mA/V x 0.465 / 1.6 pF =
        1,020 Mrad/s (160 MHz). The plan's 160 Mrad/s had the wrong unit, so
@@ -327,17 +328,18 @@ from the reviewer of the changed plan.
        of the overshoot that it changes, 0.16 mV a step and 2.3 mV of range.
      - The trim moves VREFT, the one reference of the control block and the
        detector.
-     - ``make offsets`` measures the output against VREFT: -0.36 mV to
-       -0.38 mV a mV for candidate C at six corners (-0.30 at ss -40 C) and -0.29 for
-       candidate A, with no term of the detector's delay (stage datasheet,
-       section 8.3).
+     - The study's ``make offsets`` measured the output against VREFT:
+       -0.36 mV to -0.38 mV a mV for candidate C at six corners (-0.30 at
+       ss -40 C) and -0.29 for candidate A, with no term of the detector's
+       delay (stage datasheet, section 8.3). The trim bench now measures
+       every code's output at every corner (section 9).
    * - SR-2
      - high
      - A code found at each temperature hides the drift of a die that is
        calibrated at one temperature and then runs at another.
      - Codes are keyed by process, temperature and seed, and each end of
        the temperature range runs with the code found at the other end.
-     - The pairing rule of the shift lookup, ``tests/test_conversion.py``;
+     - The pairing rule of the code lookup, ``tests/test_trim.py``;
        the residue row at the cold and hot corners.
    * - SR-3
      - high
@@ -401,8 +403,11 @@ from the reviewer of the changed plan.
      - Cuts start at 1.6 s a conversion; options relaxed only where a
        one-corner comparison shows no change above 0.05 mV.
      - One conversion costs 3.2 core-seconds for candidate C (stage
-       datasheet, section 8.4), above the 1.6 s that starts the cuts; the
-       CI wall time is given in the closing note of the study.
+       datasheet, section 8.4) and 5.4 with the trim's selector (section
+       9.5), above the 1.6 s that starts the cuts. A maximum time step of
+       100 ps in place of 50 ps saved 33 % but moved two points by 0.09 mV
+       and 0.10 mV at tt, so it was not taken. ``.ci/run`` took 49.9 minutes
+       on two cores with the trim bench added (clean clone at f474324).
 
 5. Review of the charge-transfer study's plan
 =============================================
@@ -436,14 +441,17 @@ project did about each.
      - A loop about 2.5 times faster, which needs R2-2 first; a shorter
        coarse phase, or a settling line in the budget.
      - Open: ``zcbc_stage:spec:transfer_end/schematic`` (10.44 ns to
-       10.54 ns measured).
+       10.54 ns measured in the study, 10.41 ns to 10.52 ns with the trim).
    * - R2-2
      - high
      - The pole of the output diode's node lies close to the loop's
        crossover: 32 to 38 degrees of lag at the standing 5.3 uA, 46 to
        54 degrees at half that, so the margin is 36 to 52 degrees.
      - More standing current in the diode, less capacitance at DX.
-     - Open: the ring it leaves is part of the spread row.
+     - Open: the ring it leaves is part of the spread row. With the trim, at
+       ss and -40 C the loop rings about 5.7 mV either side of its end value
+       at VX with a 5.5 ns period and has not decayed by the end of the
+       window (stage datasheet, section 9.4).
    * - R2-3
      - high
      - The fine loop pulls down at most I_sink/gm, 5.2 mV to 9.1 mV at VX,
@@ -453,7 +461,9 @@ project did about each.
      - State the anticipation at VX (at least 0.11 V plus margin) and raise
        the sink.
      - Open: ss -40 C does not settle
-       (``zcbc_stage:spec:residue_error/schematic``).
+       (``zcbc_stage:spec:residue_error/schematic``); with the trim, seed 0
+       of ss -40 C reaches the null at Vin = VCM (trim bench, code 7), and
+       the conversion bench's points ring (R2-2).
    * - R2-4
      - medium
      - The output conductance of the fine source and the sink over VOUT
@@ -469,7 +479,9 @@ project did about each.
      - Settle first (R2-1, R2-3), then lower the current offsets and
        bootstrap the top-plate dummy.
      - Open: the drift at a fixed VREFT is 0.60 mV (tt), 1.69 mV (ff) and
-       12.58 mV (ss), stage datasheet section 8.3.
+       12.58 mV (ss), stage datasheet section 8.3; at a kept trim code the
+       worst seed drifts 3.6 mV (tt) and 3.9 mV (ff) between -40 C and 85 C
+       (section 9.4).
    * - R2-6
      - medium
      - The copy switch's dummy is not timed: switched 30 ps early it moves
@@ -520,7 +532,10 @@ project did about each.
      - The VREFT range and step are not stated: 0.5 mV at the output needs
        a VREFT step of 1.35 mV or less, and +/-5 mV needs +/-13.5 mV.
      - State them against the trim rows.
-     - Open: taken into the trim work (``unbuilt:trim_bench``).
+     - Answered by the trim (stage datasheet, section 9): about 10.3 mV a
+       code at W through Cr/Cc = 1/47, 0.64 mV at the output, and 15 steps
+       of range. The two figures of the finding cannot both hold with 16
+       codes; the range was given the priority.
    * - R2-13
      - low
      - The plan's figures are not consistent (7 uA x 6 is not 32 uA), the
@@ -578,3 +593,94 @@ The last row bears on DR-10. The kit's mismatch model gives 0.166 % at three
 sigma by hand for 20 units of 50 fF a side, so the 0.5 mV line of the budget
 cannot be met at 1.0 pF. The excess of 0.02 mV is carried into the hand
 model's budget, whose total of 1.43 mV leaves room for it under 2 mV.
+
+7. Review of the trim change
+============================
+
+The trim moved away from the plan in two ways: the pair's reference node W
+takes the trim tap while the block auto-zeroes and VCM during the transfer
+(the plan has them the other way round), and Cr became a small part of Cc so
+that a resistor string with a 10 mV tap step sets the code step. The change
+was written up with its figures, and the write-up and the specification's
+limits, and nothing else, were given to one reviewer. The reviewer simulated
+the W path alone (the string, the selector, both W switches, Cr and a pair
+input with an assumed swing) on the kit's models, outside the project, with
+its decks kept in a scratch folder that the project does not keep. The
+untrimmed offsets came from the study's figures before the change, so the
+reviewer's residue figures are estimates.
+
+The reviewed write-up had Cr = Cc/62 and taps from 703 mV to 859 mV. After
+the review the project widened the step for the mismatch spread that the trim
+bench showed (Cr = Cc/47, taps from 662 mV to 817 mV), added a capacitor with a
+series resistor on the pair's input node for the fine loop's settling, and
+widened the VCM switch (T-8). Those are sizing changes inside the reviewed
+arrangement and were not reviewed again. The findings are given in the table
+with the state of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 9 42 42
+
+   * - Finding
+     - Severity
+     - Case and figures
+     - State
+   * - T-1
+     - high
+     - Drift of the offset at a kept code: the study's nulling shifts move by
+       4.5 mV (ff) and 1.6 mV (tt) of VREFT between -40 C and 85 C, 1.65 mV
+       and 0.59 mV at the output, and tt 85 C and ff 85 C already missed
+       2 mV with an ideal null.
+     - Measured on the new network by ``make trim-codes`` (drift report) and
+       the residue row; the figures are in the stage datasheet, section 9.
+   * - T-2
+     - medium
+     - W does not settle before PHI1E falls: 3.2 ns to 3.7 ns at tt and up to
+       4.8 ns at ss -40 C through the four-level tree, leaving W 1.8 mV to
+       9.9 mV short of its tap (up to 0.46 mV at the output).
+     - Open. The shortfall is part of every code's offset, so the trim takes
+       it out at the calibration temperature; its change with temperature is
+       in the drift. A one-level selector is the suggested fix.
+   * - T-3
+     - medium
+     - TRIM edges 1.9 ns before PHI1E falls kick W by 10 mV to 12 mV; below
+       0.04 mV when the code changes in PHI2.
+     - Fixed in the bench: the trim bench changes the code at the start of
+       PHI2 of the conversion before, as a register clocked by PHI2 would.
+       The calibration logic must keep that timing (datasheet, section 9).
+   * - T-4
+     - medium
+     - W returns 3.9 fC to 8.4 fC a conversion into VCM, 0.15 uA to 0.34 uA;
+       behind 25 kOhm VCM would move 0.3 mV a code.
+     - Open. The benches drive VCM from an ideal source; the datasheet states
+       the source resistance that VCM needs.
+   * - T-5
+     - medium
+     - The taps follow VDD: with VCM = VDD/2, W - VCM moves 0.150 V a volt
+       of VDD, +/-0.42 mV at the output for +/-5 %; 0.647 V/V if VCM does
+       not follow VDD.
+     - Open. The specification has no supply corner; stated in the
+       datasheet.
+   * - T-6
+     - medium
+     - Reset code, start of calibration and noise: one conversion a code
+       sees up to 0.3 mV rms at the noise limit, above half a step.
+     - Open, for the calibration logic, which is not part of the stage. The
+       trim bench is noise-free.
+   * - T-7
+     - medium
+     - ss -40 C gave an offset above every code and so code 0, which the
+       pairing rule then applies at ss 85 C.
+     - The VCM switch of T-8 and the input network brought ss -40 C inside
+       the range at seed 0; the codes at an end of the range are listed in
+       ``signoff/pending`` with their seeds.
+   * - T-8
+     - low
+     - The 1/1 um VCM switch has 33 kOhm at ss -40 C.
+     - Fixed: 2/4 um.
+   * - T-9
+     - low
+     - The string takes 18.4 uW to 20.4 uW against a 15 uW line for both
+       strings.
+     - Accepted; the power line of the plan is exceeded by this string and
+       the threshold string is not built (datasheet, section 9).

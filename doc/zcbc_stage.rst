@@ -24,14 +24,15 @@ with AC-held inputs feeds an output diode that carries a standing current, and
 a cascoded fine source mirrors it into VOUT. A sink, copied from the fine
 source in PHI1 while VX is held at VCM, pulls against it, so the loop settles
 on the state the copy saw and can move VOUT either way. A fixed coarse source
-carries the slew until its own detector cuts it well below the null. VREFT
-reaches both pair inputs through a capacitor divider (Cr = Cc/8), so a shift of
-VREFT moves the output whole.
+carries the slew until its own detector cuts it well below the null. The
+4-bit trim selects a tap of a resistor string, which the pair's input node
+takes through Cr while the block auto-zeroes, and VCM during the transfer, so
+each code moves the null and the output by a ratio-defined step (section 9).
 
-The stage is its charge-transfer core so far (``schematic/zcbc_stage.spice``),
-drawn at schematic level only. The input switch, sub-ADC, trim, clock buffers
-and the layout are not built, and the benches drive the bottom plates and give
-the decision.
+The stage is its charge-transfer core and its trim so far
+(``schematic/zcbc_stage.spice``), drawn at schematic level only. The input
+switch, sub-ADC, clock buffers and the layout are not built, and the benches
+drive the bottom plates and give the decision.
 
 2. Operating conditions
 =======================
@@ -547,12 +548,14 @@ Candidates A and C were built from the kit's devices and run through the
 conversion bench, which samples onto the bottom plates, gives the ideal
 decision, runs two warm-up conversions and then twelve points in an order
 that alternates between the ends, and applies the VREFT shift of its process
-and seed found at the other end of the temperature range (``make offsets``).
+and seed found at the other end of the temperature range. The study's shift
+tool (``make offsets``) and its table were replaced by the trim of section 9.
 Candidate B was not built. Its fine source would have to end at about
 1 mV/ns for the detector's drift to meet the budget, which takes longer than
 the window leaves after the coarse phase.
 
-Candidate A (``schematic/zcbc_stage_a.spice``) has one source MI (k = 2) that
+Candidate A (``schematic/zcbc_stage_a.spice`` at commit f8e79b0, removed with
+the trim because it has a VREFT pin and no trim) has one source MI (k = 2) that
 the detector ``dzcd_pre``, with a keeper on its dynamic node, cuts through S1
 and S2. Its pair's input is auto-zeroed from the block's output node through
 a cascode on MR, which holds the random spread of the null to 0.18 mV sigma
@@ -661,8 +664,13 @@ fault that the second reading raised against a trim of the null alone. By
 hand, the divider moves the null at VX by Cr/Cc = 0.126 of the VREFT shift
 (the two cap_cmim with their perimeter terms), and the output by that times
 (C1 + C2 + Cp)/C2, about 2.23 with the 0.23 pF that the devices on VX add, so
--0.28 mV a mV. The measured -0.37 is 32 % larger, and the difference is not
-explained yet.
+-0.28 mV a mV. The measured -0.37 is 32 % larger. The hand figure was wrong:
+at the end of the transfer GX sits at the pair's null whatever VREFT is, so
+Cc loads VX whole and the factor is (C1 + C2 + Cc + 0.04 pF)/C2 = 2.91, which
+gives -0.368 mV a mV. Scratch runs of the offset bench at commit f8e79b0 at tt
+(VREFT at VCM and 20 mV lower, all nodes read at 24.6 ns) moved W by
+-19.96 mV, VX by 2.536 mV (0.127 of W, the ratio Cr/Cc) and VOUT by 7.348 mV
+(2.90 times VX), which confirms both factors.
 
 8.4 Choice and open lines
 -------------------------
@@ -804,3 +812,270 @@ period.
    * - A14
      - gate stress of every device
      - 1.41 V at most
+
+9. Trim of the reference
+========================
+
+9.1 Circuit
+-----------
+
+The trim is a resistor string of identical rppd units (0.5 um by 5.1 um, about
+2.76 kOhm each) from VDD to VSS: 16 units below the taps, 16 tap steps each of
+four units in parallel, and 9 units above, 29 unit-equivalents in all. Tap Tk
+sits at VDD (16 + k/4)/29, from 662.1 mV (T0) to 817.2 mV (T15) at 1.2 V, so
+the tap step is VDD/116 = 10.34 mV whatever the sheet resistance. A tree of
+fifteen two-way transmission-gate muxes (1 um NMOS and PMOS), four in series
+and driven by TRIM0 to TRIM3 and their inverses, gives tap Tk for code k.
+The string draws 15 uA (18 uW).
+
+The pair's input node GX carries Cc (24 um, 867.8 fF) from VX, Cr (3.46 um,
+18.5 fF) from W, and Cx (7.73 um, 91 fF) to VSS through Rx (rppd, about
+14 kOhm). W takes the selected tap while PHI2 is low, through a 2/4 um
+transmission gate, and VCM during PHI2, through another. GX is sampled when
+PHI1E falls with W at the tap, and the step of W back to VCM moves the null at
+VX by (Cr/Cc)(Tk - VCM). The plan has W at VCM in PHI1 and at the tap in
+PHI2. That order was tried first and failed: through the string's tens of
+kilohms the pair input's swing at the start of the transfer kicked W by
+-110 mV and +50 mV, and W was still 4.4 mV off its tap at the end of the
+window (scratch run of the trim bench at tt with Cr = Cc/8). VCM holds W
+during the transfer instead.
+
+Cr is a small part of the input node so that the string's step can be
+10 mV, and the charge drawn from a tap each conversion, Cr (Tk - VCM) plus the
+switch junctions, is taken from the string while the block auto-zeroes. Cx and
+Rx keep the node's total capacitance and add a zero near 120 MHz. With Cx
+straight to VSS the spread over the input at tt rose from 1.3 mV to 2.8 mV,
+and with 40 kOhm to 5.4 mV (scratch conversion runs at tt with the tap from an
+ideal source, code 7). The fine loop is sensitive to this node, which is the
+open finding R2-2 of the design review.
+
+The code must change only while PHI2 is high, when the tree is cut from W.
+The trim bench sets each code at the start of PHI2 of the conversion before
+the one that reads it. With the string at 15 uA a code step settles inside one
+conversion: in the sizing before the last one (Cr = Cc/62, the code changed at
+the start of the period), the bench's offsets agreed with those of a code held
+for four conversions to 0.03 mV at tt, against 0.2 mV with the string at 10 uA
+and a tree of 2/4 um gates (scratch runs). The final sizing was not compared
+again. A code that changes just before PHI1E falls
+kicks W by about one step (finding T-3 of the design review).
+
+9.2 Step and range
+------------------
+
+A code moves W's tap by 10.34 mV, the null at VX by that times Cr/Cc =
+18.51/867.8, and the output by that times (C1 + C2 + Cc + 0.04 pF)/C2 = 2.91,
+because GX sits at the null at the end of the transfer and Cc loads VX whole
+(section 8.3). By hand the step is 0.642 mV. ``tests/test_trim_table.py`` holds
+the middle of the least and largest step at tt and -40 C in the committed
+table to within 25 % of it, which catches a factor of two and a reversed code
+order; the table gives 0.616 mV to 0.681 mV there.
+
+The step was sized from the trim bench itself. A first sizing with Cr = Cc/62
+gave 0.49 mV a code and a range of 7.3 mV, and the 30 samples at tt took codes
+1 to 12 (``signoff sim signoff/zcbc_stage.toml trim``, scratch state of the
+netlist), so a few samples more would have reached the ends. At 0.64 mV the 15
+steps cover 9.6 mV, which holds the corners' spread of the untrimmed offset
+(about 1.5 mV over the six corners at seed 0) and three sigma of the samples at
+85 C with room, and keeps the largest step under 0.85 mV at every corner at
+seed 0. The half step, 0.32 mV, is above the plan's 0.25 mV line. The taps
+were then placed so that seed 0 at every corner takes code 7, 8 or 9.
+
+9.3 Trim figures
+----------------
+
+The table gives the trim bench at each process and temperature: the code of
+seed 0 with the offset it leaves, the least and largest step over seed 0 and
+the 30 seeds, and the spread of codes over the seeds. The -40 C and 85 C lines
+come from ``make trim-codes`` at commit f474324 (``signoff/trim_codes.csv`` and
+its run folders), the 27 C line from ``signoff sim signoff/zcbc_stage.toml trim
+--samples 0`` on the same netlist and from the 30 samples of ``signoff run
+signoff/zcbc_stage.toml`` at commit f474324.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 20 18 20
+
+   * - Corner
+     - Code, seed 0
+     - Offset left
+     - Steps, seed 0
+     - Steps, 30 seeds
+     - Codes, 30 seeds
+   * - tt 27 C
+     - 7
+     - +0.24 mV
+     - 0.567 to 0.705 mV
+     - 0.541 to 0.717 mV
+     - 4 to 12
+   * - tt -40 C
+     - 7
+     - -0.20 mV
+     - 0.616 to 0.681 mV
+     - 0.511 to 0.839 mV
+     - 2 to 13
+   * - tt 85 C
+     - 8
+     - +0.18 mV
+     - 0.619 to 0.632 mV
+     - 0.570 to 0.680 mV
+     - 7 to 10
+   * - ff -40 C
+     - 7
+     - -0.19 mV
+     - 0.533 to 0.754 mV
+     - 0.528 to 0.774 mV
+     - 2 to 14
+   * - ff 85 C
+     - 9
+     - +0.30 mV
+     - 0.592 to 0.696 mV
+     - 0.554 to 0.721 mV
+     - 8 to 10
+   * - ss -40 C
+     - 7
+     - -0.24 mV
+     - 0.712 to 0.794 mV
+     - -0.557 to 1.332 mV
+     - 0 to 14
+   * - ss 85 C
+     - 7
+     - +0.31 mV
+     - 0.618 to 0.646 mV
+     - 0.540 to 0.681 mV
+     - 4 to 9
+
+The range, code 15 less code 0, is 9.1 mV to 10.1 mV everywhere but ss -40 C
+(7.7 mV to 11.5 mV). The trim rows, which signoff runs on the 30 samples at
+tt, are met on the schematic: the least step is 0.541 mV and the largest
+0.717 mV. At ss -40 C some seeds do not settle by the end of the window, and
+their steps are neither monotonic nor under 1 mV. Twelve seeds at ss -40 C
+take code 0, which ``signoff/pending`` lists with the offset each leaves.
+
+The random offset at -40 C is much wider than at 85 C: over the 30 seeds the
+offset at code 0 has a standard deviation of 1.48 mV at tt and -40 C against
+0.43 mV at tt and 85 C (1.46 mV against 0.35 mV in ff). At 85 C the codes of
+every seed lie within 7 to 10, so the step and range would hold a larger
+random offset; the cold spread is what reaches the ends.
+
+The cause was traced with static-code runs of the trim deck on the corner
+headers of ``make trim-codes`` (scratch runs, seeds 0 and 19 and then all 31
+seeds). During the auto-zero GX equals GR, so the pair's mismatch becomes a
+current at M that only the output diode M32 absorbs, and M32 stands at only
+about 5.5 uA. The fine source, six times M32, and the sink copied from it
+therefore carry from 5 uA to 59 uA over the seeds at -40 C (33.0 uA at seed 0,
+15.3 uA at seed 19, whose pair is 2.04 mV apart in threshold). Less current
+rings longer, and at -40 C the fine loop has not finished ringing at
+24.6 ns: VX comes within 0.1 mV of its end value 28.4 ns into the period at
+seed 0 and 36.5 ns at seed 19. Read at 24.6 ns the output of seed 19 is
+3.17 mV above seed 0; settled, it is 0.26 mV. Over the seeds the spread is
+1.53 mV sigma at 24.6 ns and 0.25 mV settled at -40 C, against 0.45 mV and
+0.37 mV at 85 C. Removing the mismatch of the pair alone brings seed 19 to
+within 0.07 mV of seed 0; removing any other group leaves 2.5 mV or more.
+
+Doubling M32's standing current and halving the fine mirror's ratio (M0
+4.3 um, M32 4 um, ratio 3) brings the spread at -40 C to 0.30 mV sigma and
+settles ss -40 C, but it halves the fine loop's gain, and the spread of the
+residue over the input then grows from 1.30 mV to 2.43 mV at tt and from
+2.66 mV to 5.24 mV at ff and 85 C (conversion bench at code 7 on a scratch copy
+of the netlist). It was not taken. The fix lies in the settling of the fine
+loop (design review findings R2-1 and R2-2), which is open.
+
+9.4 Residue error after trim
+----------------------------
+
+The conversion bench applies at each corner the code of its process and seed
+found at the other end of the temperature range, and the code found at -40 C
+at tt and 27 C. The table gives the largest residue error and its spread over
+the input, from ``signoff run signoff/zcbc_stage.toml`` at commit f474324.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 20 22 24
+
+   * - Corner
+     - Code applied
+     - Residue error (2 mV)
+     - Spread over the input
+     - Transfer settled (10.0 ns)
+   * - tt 27 C
+     - 7
+     - 0.97 mV
+     - 1.30 mV
+     - 10.49 ns
+   * - tt -40 C
+     - 8
+     - 0.99 mV
+     - 0.87 mV
+     - 10.52 ns
+   * - tt 85 C
+     - 7
+     - 2.12 mV
+     - 2.33 mV
+     - 10.50 ns
+   * - ff -40 C
+     - 9
+     - 1.47 mV
+     - 1.27 mV
+     - 10.52 ns
+   * - ff 85 C
+     - 7
+     - 2.06 mV
+     - 2.66 mV
+     - 10.41 ns
+   * - ss -40 C
+     - 7
+     - not settled
+     - -
+     - -
+   * - ss 85 C
+     - 7
+     - 0.79 mV
+     - 1.21 mV
+     - 10.41 ns
+
+The worst corner error is 2.12 mV at tt and 85 C, by the spread over the
+input more than by the code. At ss and -40 C the fine loop hardly settles: in
+a rerun of the voided run's first point (code 7, input -300 mV) VX swings
+about 5.7 mV either side of its end value with a period near 5.5 ns and has
+not decayed by 24.6 ns, so the bench's settling measure finds no end and the
+run is voided. This is the open finding R2-2 of the design review (the output
+diode's pole near the loop's crossover), at its worst corner. Over the 30 samples at tt the largest error is
+0.81 mV to 5.44 mV (sample 12), and 16 samples exceed 2 mV: a sample at 27 C
+runs with the code found at -40 C, and the cold random offset of section 9.3
+moves that code by up to six steps from the one its own temperature would
+pick. The drift report of ``make trim-codes`` gives the same figure from the
+other side: at a code kept from one end of the range, the offset at the other
+end reaches 3.6 mV at tt (seed 19) and 3.9 mV at ff (seed 27).
+
+9.5 Open items of the trim
+--------------------------
+
+The items below are known and open. Each that bears on a row is also in
+``signoff/pending``.
+
+* The random offset at -40 C is about three times wider than at 85 C
+  (section 9.3), and with the code kept from -40 C it is the main term of the
+  samples' residue error. It is the unfinished ring of the fine loop at low
+  fine-source currents; the fix that was tried costs more spread over the
+  input than it saves.
+* W is not settled to its tap when PHI1E falls: 1.8 mV to 9.9 mV short through
+  the tree of four gates (review finding T-2). The shortfall is part of each
+  code's offset, so the trim takes it out at the calibration temperature.
+* The charge of W, 4 fC to 8 fC a conversion, returns into VCM, which the
+  benches drive from an ideal source. VCM must hold it to 0.1 mV, which needs a
+  source resistance of about 1 kOhm or less (review finding T-4).
+* The taps follow VDD and VCM is taken as VDD/2: W - VCM moves 0.15 V a volt
+  of VDD, 0.4 mV at the output for 5 % of supply (review finding T-5). The
+  specification has no supply corner.
+* The calibration logic is not part of the stage. It must change the code only
+  while PHI2 is high, start from a defined code, and average enough
+  conversions a code to see through the noise (review findings T-3 and T-6).
+* The string takes 18 uW, more than the plan's 15 uW line for the trim and the
+  threshold string together.
+* The selector makes the stage dearer to simulate: a conversion costs
+  5.4 core-seconds, against 3.4 with the tap from an ideal source, and the
+  tree's sixty transistors take about three quarters of the difference
+  (scratch conversion runs at tt on one core). A tree of 2 um PMOS switches
+  alone, whose NMOS halves are nearly off at these taps anyway, gave the
+  least and largest step within 0.04 mV at tt, ss -40 C and ss 85 C and saved
+  only 7 % of the time, so it was not taken.
