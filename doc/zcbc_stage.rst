@@ -138,7 +138,7 @@ of the detector in its ramp table, and MI's turn-off charge in the time after
 OFF, so those terms are zero. The trim centres on the middle of the systematic
 offsets over the corners, and must reach that spread plus the 2.0 mV of random
 offset left after auto-zero. The residue error after trim is the sum of half
-the largest step, three sigma of C1 against C2 at the largest |Vin - D Vref|
+the largest step, three sigma of C1 against C2 at the largest \|Vin - D Vref\|
 (from the kit's mismatch model), the spread of the error over the input, and
 the drift of the systematic offset over temperature within one process, since
 the trim is set once at power-up.
@@ -490,7 +490,7 @@ block and detector delay brings the drift within 25 % (14.2 mV, 16.8 mV and
 the transistor-level loop is not identified.
 
 8. Charge-transfer study
-=======================
+========================
 
 8.1 Detector
 ------------
@@ -854,8 +854,8 @@ The trim bench sets each code at the start of PHI2 of the conversion before
 the one that reads it. With the string at 15 uA a code step settles inside one
 conversion: in the sizing before the last one (Cr = Cc/62, the code changed at
 the start of the period), the bench's offsets agreed with those of a code held
-for four conversions to 0.03 mV at tt, against 0.2 mV with the string at 10 uA
-and a tree of 2/4 um gates (scratch runs). The final sizing was not compared
+for four conversions to 0.03 mV at tt, against up to 0.3 mV with the string at
+10 uA and a tree of 2/4 um gates (scratch runs). The final sizing was not compared
 again. A code that changes just before PHI1E falls
 kicks W by about one step (finding T-3 of the design review).
 
@@ -875,8 +875,8 @@ gave 0.49 mV a code and a range of 7.3 mV, and the 30 samples at tt took codes
 1 to 12 (``signoff sim signoff/zcbc_stage.toml trim``, scratch state of the
 netlist), so a few samples more would have reached the ends. At 0.64 mV the 15
 steps cover 9.6 mV, which holds the corners' spread of the untrimmed offset
-(about 1.5 mV over the six corners at seed 0) and three sigma of the samples at
-85 C with room, and keeps the largest step under 0.85 mV at every corner at
+(the seven corners take codes 7 to 9 at seed 0) and three sigma of the samples
+at 85 C with room, and keeps the largest step under 0.85 mV at every corner at
 seed 0. The half step, 0.32 mV, is above the plan's 0.25 mV line. The taps
 were then placed so that seed 0 at every corner takes code 7, 8 or 9.
 
