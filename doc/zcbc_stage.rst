@@ -951,8 +951,9 @@ tt, are met on the schematic: the least step is 0.541 mV and the largest
 their steps are neither monotonic nor under 1 mV. Twelve seeds at ss -40 C
 take code 0, which ``signoff/pending`` lists with the offset each leaves.
 
-The random offset at -40 C is much wider than at 85 C: over the 30 seeds the
-offset at code 0 has a standard deviation of 1.48 mV at tt and -40 C against
+The random offset at -40 C is much wider than at 85 C: in the run folders of
+``make trim-codes``, over the 30 seeds the offset at code 0 has a standard
+deviation of 1.48 mV at tt and -40 C against
 0.43 mV at tt and 85 C (1.46 mV against 0.35 mV in ff). At 85 C the codes of
 every seed lie within 7 to 10, so the step and range would hold a larger
 random offset; the cold spread is what reaches the ends.

@@ -207,10 +207,15 @@ def write_deck(template, header, netlist, code, path):
     if re.search(rf"^\s*\.param\b.*\b{PARAMETER}\s*=", text, re.I | re.M):
         raise MeasureError(f"the bench template {template} sets {PARAMETER} itself")
 
+    return after_title(text, [f'.include "{header}"', f'.include "{netlist}"', f".param {PARAMETER} = {code}"], path)
+
+
+def after_title(text, lines, path):
+    """The deck text with lines placed after its title line, written to path."""
+
     # ngspice takes the first line as the title, so the includes go after it
     title, _, body = text.partition("\n")
-    lines = [title, f'.include "{header}"', f'.include "{netlist}"', f".param {PARAMETER} = {code}", body]
-    Path(path).write_text("\n".join(lines))
+    Path(path).write_text("\n".join([title, *lines, body]))
     return Path(path)
 
 

@@ -220,11 +220,7 @@ def write_deck(template, header_path, netlist, path):
         text = Path(template).read_text()
     except (OSError, UnicodeDecodeError) as problem:
         raise TrimCodeError(f"cannot read the bench template {template}: {problem}") from None
-
-    # ngspice takes the first line as the title, so the includes go after it
-    title, _, body = text.partition("\n")
-    Path(path).write_text("\n".join([title, f'.include "{header_path}"', f'.include "{netlist}"', body]))
-    return Path(path)
+    return conversion.after_title(text, [f'.include "{header_path}"', f'.include "{netlist}"'], path)
 
 
 def measure(job):
