@@ -231,8 +231,8 @@ def test_lookup_of_a_key(tmp_path):
 
 
 def test_open_item_key_of_an_end_code():
-    assert codes.pending_key(("ss", -40, 0)) == "trim_end:ss_-40C:seed_0"
-    assert codes.pending_key(("tt", 85, 17)) == "trim_end:tt_85C:seed_17"
+    assert codes.pending_key(("ss", -40, 0)) == "unbuilt:trim_end:ss_-40C:seed_0"
+    assert codes.pending_key(("tt", 85, 17)) == "unbuilt:trim_end:tt_85C:seed_17"
 
 
 def test_codes_inside_the_range_are_not_ends(tmp_path):
@@ -657,7 +657,7 @@ def test_stand_in_end_to_end(stand_in, capsys):
     assert len([line for line in printed if line.split()[1:2] == ["code"] and not line.startswith(" ")]) == 8
     at = printed.index(f"wrote {output}: 8 keys")
     assert printed[at + 1:at + 3] == ["Codes at an end of the range (0 or 15):",
-                                     "  trim_end:ss_-40C:seed_0        code 15, ss at -40 C, seed 0"]
+                                     "  unbuilt:trim_end:ss_-40C:seed_0     code 15, ss at -40 C, seed 0"]
     assert printed[-3].split() == ["tt", "1", "6", "3", "1.1200", "-1.4200", "1.4200"]
     assert printed[-2].split() == ["ss", "0", "15", "13", "1.4700", "-1.0200", "1.4700"]
     assert printed[-1] == "Worst drift 1.4700 mV, ss seed 0"

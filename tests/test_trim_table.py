@@ -31,7 +31,7 @@ def test_table_was_made_from_the_netlist_and_bench_as_committed(monkeypatch):
 def test_every_code_at_an_end_of_the_range_is_an_open_item():
     table = codes.read(TABLE)
     listed = {line.split()[0] for line in PENDING.read_text().splitlines()
-              if line.startswith("trim_end:")}
+              if line.startswith("unbuilt:trim_end:")}
     assert listed == {codes.pending_key(key) for key in codes.end_codes(table)}
 
 

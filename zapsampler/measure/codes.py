@@ -145,7 +145,7 @@ def paired_code(path, process, temp, sample):
 def pending_key(key):
     """Key of the open-items row that lists a code at an end of the range."""
     process, temp, sample = key
-    return f"trim_end:{process}_{temp}C:seed_{sample}"
+    return f"unbuilt:trim_end:{process}_{temp}C:seed_{sample}"
 
 
 def end_codes(table):

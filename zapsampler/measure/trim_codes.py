@@ -330,7 +330,7 @@ def ends_text(table):
     if not found:
         return "No code is at an end of the range (0 or 15)"
     lines = ["Codes at an end of the range (0 or 15):"]
-    lines += [f"  {codes.pending_key(key):<30} code {table[key].code}, {codes.name(key)}" for key in found]
+    lines += [f"  {codes.pending_key(key):<35} code {table[key].code}, {codes.name(key)}" for key in found]
     return "\n".join(lines)
 
 
