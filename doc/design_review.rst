@@ -407,7 +407,9 @@ from the reviewer of the changed plan.
        9.5), above the 1.6 s that starts the cuts. A maximum time step of
        100 ps in place of 50 ps saved 33 % but moved two points by 0.09 mV
        and 0.10 mV at tt, so it was not taken. ``.ci/run`` took 49.9 minutes
-       on two cores with the trim bench added (clean clone at f474324).
+       on two cores with the trim bench added (clean clone at f474324, other
+       runs on the machine's other cores) and 35.4 minutes on two cores with
+       nothing else running (clean clone at ec42daa).
 
 5. Review of the charge-transfer study's plan
 =============================================
