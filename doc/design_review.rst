@@ -604,8 +604,8 @@ takes the trim tap while the block auto-zeroes and VCM during the transfer
 (the plan has them the other way round), and Cr became a small part of Cc so
 that a resistor string with a 10 mV tap step sets the code step. The change
 was written up with its figures, and the write-up and the specification's
-limits, and nothing else, were given to one reviewer. The reviewer simulated
-the W path alone (the string, the selector, both W switches, Cr and a pair
+limits, and nothing else, were given to one reviewer. By its report, the
+reviewer simulated the W path alone (the string, the selector, both W switches, Cr and a pair
 input with an assumed swing) on the kit's models, outside the project, with
 its decks kept in a scratch folder that the project does not keep. The
 untrimmed offsets came from the study's figures before the change, so the
@@ -615,9 +615,10 @@ The reviewed write-up had Cr = Cc/62 and taps from 703 mV to 859 mV. After
 the review the project widened the step for the mismatch spread that the trim
 bench showed (Cr = Cc/47, taps from 662 mV to 817 mV), added a capacitor with a
 series resistor on the pair's input node for the fine loop's settling, and
-widened the VCM switch (T-8). Those are sizing changes inside the reviewed
-arrangement and were not reviewed again. The findings are given in the table
-with the state of each.
+widened the VCM switch (T-8). The step and the switch are sizing changes
+inside the reviewed arrangement; the capacitor and resistor on the input node
+are an addition to it. None of the three was reviewed again. The findings are
+given in the table with the state of each.
 
 .. list-table::
    :header-rows: 1
@@ -654,8 +655,9 @@ with the state of each.
      - medium
      - W returns 3.9 fC to 8.4 fC a conversion into VCM, 0.15 uA to 0.34 uA;
        behind 25 kOhm VCM would move 0.3 mV a code.
-     - Open. The benches drive VCM from an ideal source; the datasheet states
-       the source resistance that VCM needs.
+     - Open. The benches drive VCM from an ideal source; the datasheet gives
+       the current into VCM, and the source resistance that VCM may have is
+       not derived yet.
    * - T-5
      - medium
      - The taps follow VDD: with VCM = VDD/2, W - VCM moves 0.150 V a volt

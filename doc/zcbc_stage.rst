@@ -1062,9 +1062,10 @@ The items below are known and open. Each that bears on a row is also in
 * W is not settled to its tap when PHI1E falls: 1.8 mV to 9.9 mV short through
   the tree of four gates (review finding T-2). The shortfall is part of each
   code's offset, so the trim takes it out at the calibration temperature.
-* The charge of W, 4 fC to 8 fC a conversion, returns into VCM, which the
-  benches drive from an ideal source. VCM must hold it to 0.1 mV, which needs a
-  source resistance of about 1 kOhm or less (review finding T-4).
+* The charge of W, 3.9 fC to 8.4 fC a conversion, returns into VCM, which the
+  benches drive from an ideal source: 0.15 uA to 0.34 uA on average, so
+  0.15 mV to 0.34 mV at VCM for each kOhm of its source (review finding T-4).
+  The source resistance that VCM may have is not derived yet.
 * The taps follow VDD and VCM is taken as VDD/2: W - VCM moves 0.15 V a volt
   of VDD, 0.4 mV at the output for 5 % of supply (review finding T-5). The
   specification has no supply corner.
@@ -1079,4 +1080,5 @@ The items below are known and open. Each that bears on a row is also in
   (scratch conversion runs at tt on one core). A tree of 2 um PMOS switches
   alone, whose NMOS halves are nearly off at these taps anyway, gave the
   least and largest step within 0.04 mV at tt, ss -40 C and ss 85 C and saved
-  only 7 % of the time, so it was not taken.
+  only 7 % of the time (scratch runs of the trim bench, not kept), so it was
+  not taken.
