@@ -65,6 +65,13 @@ measured from VCM.
    * - Sample rate
      - 40 MS/s
      - 25 ns period, 10.7 ns transfer window
+   * - Load on VOUT
+     - 1 pF
+     - the next stage's C1 + C2 scaled by 0.5; the figures of sections 9.3
+       and 9.4 hold for this load, and a larger one is not covered
+   * - Bias current
+     - 10 uA
+     - into IBIAS from VDD; every figure is taken at this current
 
 The corners are the seven of the specification: tt at 27 C, -40 C and 85 C,
 and ff and ss at -40 C and 85 C. ff takes the kit's ``bcs`` capacitors (0.9
